@@ -1,0 +1,31 @@
+* startup.sp  power-up with bias, reference and spot present
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells.spice
+.include photodiode.spice
+.include harness.spice
+
+.param vdd=1.8 width=1.00
+
+* vdd ramps from 0 in 10 us
+vsup  vsup  0 pwl(0 0 10u {vdd})
+vpos  pos   0 2.00
+vlvl  level 0 1.0
+
+.control
+set num_threads=1
+save v(vout) v(vref)
+tran 20n 40u uic
+
+* last time outside 0.15 pitch of x = 2.00
+let xest = 16*v(vout)/v(vref) - 0.5
+let outside = abs(xest - 2.00) gt 0.15
+let last = vecmax(time*outside)
+let start = last*1e6
+print start
+if last lt 35e-6
+  echo "startup_us = $&start"
+else
+  echo "startup: the reading had not settled 5 us before the end of the run, no figure"
+end
+.endc
+.end
