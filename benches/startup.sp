@@ -16,16 +16,28 @@ set num_threads=1
 save v(vout) v(vref)
 tran 20n 40u uic
 
-* last time outside 0.15 pitch of x = 2.00
-let xest = 16*v(vout)/v(vref) - 0.5
-let outside = abs(xest - 2.00) gt 0.15
-let last = vecmax(time*outside)
-let start = last*1e6
-print start
-if last lt 35e-6
-  echo "startup_us = $&start"
+* an aborted or short transient gives no figure
+strcmp aborted "$curplot" "const"
+if $aborted = 0
+  echo "startup: the transient did not run, no figure"
 else
-  echo "startup: the reading had not settled 5 us before the end of the run, no figure"
+  let tend = vecmax(time)
+  if tend lt 39.9e-6
+    echo "startup: the transient stopped at $&tend s, no figure"
+  else
+
+    * last time outside 0.15 pitch of x = 2.00
+    let xest = 16*v(vout)/v(vref) - 0.5
+    let outside = abs(xest - 2.00) gt 0.15
+    let last = vecmax(time*outside)
+    let start = last*1e6
+    print start
+    if last lt 35e-6
+      echo "startup_us = $&start"
+    else
+      echo "startup: the reading had not settled 5 us before the end of the run, no figure"
+    end
+  end
 end
 .endc
 .end

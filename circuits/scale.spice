@@ -1,0 +1,57 @@
+* ---------------------------------------------------------------------------
+* scale.spice  matched resistor network for the reference and outputs
+* ---------------------------------------------------------------------------
+* Eight equal resistors R = 400 kOhm, each four series res_high_po units
+* (w = 1.41 um, l = 433 um, 100 kOhm at 27 C). Units of one resistor are
+* separate instances, so each resistor draws its own mismatch.
+.subckt spot_scale vref mid fb out fb2 out2 sum vss
+
+* vref to mid
+xvref_mid_1  vref         vref_mid_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_mid_2  vref_mid_a   vref_mid_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_mid_3  vref_mid_b   vref_mid_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_mid_4  vref_mid_c   mid          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* mid to vss
+xmid_vss_1   mid          mid_vss_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xmid_vss_2   mid_vss_a    mid_vss_b    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xmid_vss_3   mid_vss_b    mid_vss_c    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xmid_vss_4   mid_vss_c    vss          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* vref to fb
+xvref_fb_1   vref         vref_fb_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_fb_2   vref_fb_a    vref_fb_b    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_fb_3   vref_fb_b    vref_fb_c    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_fb_4   vref_fb_c    fb           vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* out to fb
+xout_fb_1    out          out_fb_a     vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_fb_2    out_fb_a     out_fb_b     vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_fb_3    out_fb_b     out_fb_c     vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_fb_4    out_fb_c     fb           vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* vref to fb2
+xvref_fb2_1  vref         vref_fb2_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_fb2_2  vref_fb2_a   vref_fb2_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_fb2_3  vref_fb2_b   vref_fb2_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xvref_fb2_4  vref_fb2_c   fb2          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* out2 to fb2
+xout2_fb2_1  out2         out2_fb2_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_fb2_2  out2_fb2_a   out2_fb2_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_fb2_3  out2_fb2_b   out2_fb2_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_fb2_4  out2_fb2_c   fb2          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* out to sum
+xout_sum_1   out          out_sum_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_sum_2   out_sum_a    out_sum_b    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_sum_3   out_sum_b    out_sum_c    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_sum_4   out_sum_c    sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* out2 to sum
+xout2_sum_1  out2         out2_sum_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_sum_2  out2_sum_a   out2_sum_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_sum_3  out2_sum_b   out2_sum_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_sum_4  out2_sum_c   sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+.ends

@@ -1,0 +1,106 @@
+=====================================
+elevon-spot design review findings
+=====================================
+
+1 Findings
+==========
+
+The plan was reviewed against the specification before any circuit was
+designed, by working concrete cases through it by hand. Each finding below
+gives the case that fails, its severity, the change made to the plan (or the
+reason for none), and the bench or run that now covers it. Severity *blocks*
+means that the named rows could not be met without the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The divider output drains followed V_OUT/2. At x = 2.00 the drain of
+       the I_n device sat at 78 mV, under the 125 mV tail source, so the pair
+       could not carry the unit current and the reading was 2.5 to 3.5.
+     - blocks peak, function, shift, mismatch, settling, model
+     - Op amps 2 and 3 hold both output drains at V_REF/2. Op amp 1 servos
+       the tail until (V_OUT + out2)/2 = V_REF/2, so I_u = V_REF/R.
+     - peak sweep from x = 1.50 (points 1.50 to 2.00), function_typical
+       (x = 2.00 is a dwell), startup at x = 2.00
+   * - 2
+     - The divider inputs left weak inversion at the brightest spot (end
+       currents 15.4 and 2.8 uA at 10 uA, x = 2.00), so the reading moved by
+       0.12 to 0.38 pitch from 0.5 to 10 uA.
+     - blocks shift
+     - Each conveyor copies its pixel at 1/k with k = 4, so the loop devices
+       carry at most about 7 uA and stay in weak inversion.
+     - shift (0.5 to 10 uA), the divider's own DC runs
+   * - 3
+     - Diode-connected divider inputs differ in drain voltage by
+       n U_T ln(I_A/I_B), 60 to 80 mV at x = 2.00, which DIBL turns into a
+       ratio error of several percent at short L.
+     - blocks peak and shift at short L
+     - The inputs are active diodes whose drains sit at V_REF/2, the same
+       voltage as both output drains.
+     - peak_error_030, shift, stability_divider
+   * - 4
+     - 50 dB of line-end amplifier gain leaves an end-voltage difference
+       that costs 0.043 to 0.052 pitch at width 0.30, 1 uA, x = 2.00 on
+       fast_hot.
+     - blocks peak_error_030 at fast_hot
+     - At least 66 dB at the smallest end current on fast_hot. The loop_end
+       bench prints its least DC loop gain beside the phase margin.
+     - loop_end gain_db, peak_error_030, shift
+   * - 5
+     - A peak sweep from x = 2.00 to 13.00 eased a row stated over the
+       inner 12 pixels.
+     - eases a row
+     - The sweep runs from 1.50 to 13.50 and prints the 2.00 to 13.00 figure
+       beside it. Each width has its own row. The width-2.00 row is left
+       unmet, because the algorithm alone errs 0.192 pitch there.
+     - peak_error_030 to peak_error_200, centre_error_pitch
+   * - 6
+     - The mismatch budget used a plain 3 sigma. The row judges the mean
+       plus three standard deviations of each sample's largest error, which
+       carries the 0.044 pitch ideal error and folds the random part.
+     - blocks mismatch
+     - Random parts total at most 0.055 pitch: divider devices of 400 to
+       600 um2, end offset difference near 0.2 mV, line segments 1.41 um
+       wide.
+     - mismatch (30 samples)
+   * - 7
+     - The line resistors were missing from the mismatch table. A 0.35 um
+       segment has sigma(R) near 1.8% and costs 0.037 pitch at mid-line.
+     - costs margin
+     - Segments are 1.41 um wide.
+     - mismatch
+   * - 8
+     - Loop benches that try only the ends of a current range pass a
+       regulated cascode whose margin is least near 0.1 uA, where its poles
+       cross. The least conveyor current is the -40 C dark current.
+     - false pass of stability rows
+     - Every loop bench sweeps at least three points a decade over the
+       whole range and prints the least margin.
+     - stability_conveyor, stability_end, stability_divider
+   * - 9
+     - V_END near 0.85 V with a line near 90 kOhm gave only 0.1 V across
+       the line at 1 uA, so the end offset dominated mismatch.
+     - costs margin
+     - The line is 400 kOhm with k = 4. The end offset cost does not depend
+       on k.
+     - mismatch
+   * - 10
+     - The plain-centroid comparison figures did not state their range.
+     - minor
+     - The range is stated as 1.50 to 13.50.
+     - none needed
+
+2 Not reached by the review
+===========================
+
+The review did not reach the op amp input range and stability with the
+resistor body capacitance on fb, V_END against the end device's V_SG on the
+slow_cold corner, rectifier leakage at 105 C, the layout and the model fit.
+These are left to the benches listed in the datasheet and to the next review.
