@@ -8,24 +8,31 @@
 * Regulation loop
 * ---------------------------------------------------------------------------
 
-* local sink bias, one unit from vbp
+* local sink bias
+* One 2/4 unit on vbp gives 1 uA. The 1/4 NMOS pair copies it 1:1 as the
+* amplifier's load, long so that its output resistance gives 40 dB.
 xref    nbias  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnbias  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsink   gate   nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* Loop-gain probe, zero volts in normal use.
+* loop-gain probe, zero volts in normal use
 vloop   sense  pd     dc 0 ac 0
 
-* The amplifier is a long PMOS with its source on vdd, so pd sits one PMOS
-* gate drive below vdd and tracks the top diode's own drop across supply
-* and process. This keeps the cascode saturated at 10 uA on ss, 1.62 V.
+* The amplifier is a PMOS with its source on vdd, so pd sits one Vsg below
+* vdd and follows the top diode across supply and process. W/L = 1/4 at
+* 1 uA gives a Vsg above the top diode's at 10 uA by more than the
+* cascode needs, which keeps the cascode saturated on ss at 1.62 V.
 xamp    gate   sense  vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* cascode, W/L = 40 for a saturation voltage near 50 mV at 10 uA
 xcas    top    gate   pd     vss  sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58
 
-* loop compensation
-* The amplifier has about 40 dB at DC. The series RC cuts it to a few
-* V/V above 4 kHz, and cff adds a zero that tracks the photocurrent pole,
-* so the margin holds where the two poles cross (10 nA to 100 nA).
+* compensation
+* The amplifier has about 40 dB at DC. The 190 kohm and 0.5 pF lag cut it
+* to a few V/V above 2 MHz, and the 0.2 pF from pd to gate adds a zero
+* that tracks the pd pole, so the margin holds where the amplifier and pd
+* poles cross (10 nA to 100 nA). Without the lag the margin near 1 uA is
+* about 35 deg.
 xrz     gate   zc     vss         sky130_fd_pr__res_high_po    w=0.35 l=200
 xcz     zc     vss                sky130_fd_pr__cap_mim_m3_1   w=15.8 l=15.8
 xcff    pd     gate               sky130_fd_pr__cap_mim_m3_1   w=10   l=10
@@ -34,12 +41,13 @@ xcff    pd     gate               sky130_fd_pr__cap_mim_m3_1   w=10   l=10
 * Copy mirrors
 * ---------------------------------------------------------------------------
 
-* Every mirror device is a stack: the matched device at the rail and a
+* Every mirror unit is a stack of the matched device at the rail and a
 * low-threshold device above it on the same gate. The upper device holds
-* the lower one's drain at the same voltage on the diode and output sides,
-* which removes the drain-voltage error of about 5% at 50 nA.
+* the lower one's drain nearly fixed, so the copies keep their gain while
+* their drains swing from 0.25 V to 1.6 V.
 
 * top diode, 4 units
+* 12/3 lower device for matching, 4/0.5 lvt upper device
 xpd0a   pd0x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpd0b   top    top    pd0x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpd1a   pd1x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
@@ -49,21 +57,28 @@ xpd2b   top    top    pd2x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=
 xpd3a   pd3x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpd3b   top    top    pd3x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* copy at 1/4
+* copy at 1/4, one unit
 xpoa    pox    top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpob    nd     top    pox    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * NMOS diode and its two unit outputs
-xnda    ndx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xndb    nd     nd     ndx    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnma    nmx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnmb    mean   nd     nmx    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnfa    nfx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnfb    diff   nd     nfx    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* The diff node falls to 0.25 V at 10 uA on ss at 1.62 V. An 8/4 lower
+* device keeps the stack saturated there, and the 16/1 lvt upper device is
+* long to cut its DIBL. Shorter or narrower units lose 1% at that point.
+xnda    ndx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xndb    nd     nd     ndx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnma    nmx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnmb    mean   nd     nmx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnfa    nfx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnfb    diff   nd     nfx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
 
-* wire loads
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+cwpd    pd     vss    2f
 cwtop   top    vss    4f
-cwnd    nd     vss    3f
 cwgate  gate   vss    3f
+cwnd    nd     vss    4f
 
 .ends spot_conveyor

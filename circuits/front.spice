@@ -31,17 +31,17 @@ xcore mean diff0 diff1 diff2 diff3 diff4 diff5 diff6 diff7 diff8 diff9 diff10
 + diff11 diff12 diff13 diff14 diff15 end_a end_b vdd vss spot_core
 
 * ------------------------------------------------------------ line ends ----
-xend_a end_a in_a vend vbn vbp vdd vss spot_end
-xend_b end_b in_b vend vbn vbp vdd vss spot_end
+xend_a end_a in_a vend vbn vdd vss spot_end
+xend_b end_b in_b vend vbn vdd vss spot_end
 
 * -------------------------------------------------------------- divider ----
-xdiv in_a in_b fb fb2 tail mid vbn vdd vss spot_divider
+xdiv in_a in_b fb fb2 tail vbp vdd vss spot_divider
 
 * ---------------------------------------------------- op amps and scale ----
 xamp1 mid sum  tail vbn vdd vss spot_opamp
 xamp2 mid fb   vout vbn vdd vss spot_opamp
 xamp3 mid fb2  out2 vbn vdd vss spot_opamp
-xscale vref mid fb vout fb2 out2 sum vss spot_scale
+xscale vref mid fb vout fb2 out2 sum tail vss spot_scale
 
 * ------------------------------------------------------ wire loads ----
 * 0.1 fF per um of route, lengths from the floor plan estimate

@@ -1,10 +1,46 @@
 * ---------------------------------------------------------------------------
 * opamp.spice  two-stage Miller amplifier
 * ---------------------------------------------------------------------------
+
 .subckt spot_opamp inp inn out vbn vdd vss
-* input pair, PMOS for an input range down to vss
-m1  d1   inn  tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-m2  d2   inp  tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-m3  d1   d1   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-m4  d2   d1   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
+
+* ---------------------------------------------------------------------------
+* Local PMOS bias
+* ---------------------------------------------------------------------------
+
+* one vbn unit, 1 uA, into one pfet unit
+xbn     pb     vbn    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xbp     pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---------------------------------------------------------------------------
+* Input stage
+* ---------------------------------------------------------------------------
+
+* tail, 4 units
+xtail   st     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* low-threshold PMOS pair, so the tail keeps 0.3 V at 1.62 V with inputs at 0.5 V
+xin1    d1     inn    st     vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
+xin2    d2     inp    st     vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
+
+* mirror load, L = 2 against offset from mismatch
+xld1    d1     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=2   l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xld2    d2     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=2   l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---------------------------------------------------------------------------
+* Output stage
+* ---------------------------------------------------------------------------
+
+* 8 uA; W/L four times the load's, so no systematic offset
+xdrv    out    d2     vss    vss  sky130_fd_pr__nfet_01v8  w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsrc    out    pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16  l=4   ad=4.64  as=4.64  pd=32.58  ps=32.58
+
+* Miller capacitor with nulling resistor near 1/gm of the driver
+xcc     cz     out                sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+xrz     d2     cz     vss         sky130_fd_pr__res_high_po   w=1   l=20
+
+* wire loads
+cwd2    d2     vss    2f
+cwout   out    vss    3f
+
+.ends spot_opamp

@@ -4,7 +4,7 @@
 * Eight equal resistors R = 400 kOhm, each four series res_high_po units
 * (w = 1.41 um, l = 433 um, 100 kOhm at 27 C). Units of one resistor are
 * separate instances, so each resistor draws its own mismatch.
-.subckt spot_scale vref mid fb out fb2 out2 sum vss
+.subckt spot_scale vref mid fb out fb2 out2 sum tail vss
 
 * vref to mid
 xvref_mid_1  vref         vref_mid_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
@@ -53,5 +53,11 @@ xout2_sum_1  out2         out2_sum_a   vss sky130_fd_pr__res_high_po w=1.41 l=43
 xout2_sum_2  out2_sum_a   out2_sum_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout2_sum_3  out2_sum_b   out2_sum_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout2_sum_4  out2_sum_c   sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* unit-current servo
+* Op amp 1 integrates on this capacitor. Its loop gain through the divider
+* tail is near 30 at DC and would otherwise cross over above the output
+* loops, which oscillates. 20 pF puts the crossover near 0.5 MHz.
+xci  tail  sum  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends

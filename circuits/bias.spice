@@ -1,0 +1,46 @@
+* ---------------------------------------------------------------------------
+* bias.spice  gate biases and line-end voltage from I_BIAS
+* ---------------------------------------------------------------------------
+
+.subckt spot_bias ibias vbn vbp vend vdd vss
+
+* ---------------------------------------------------------------------------
+* NMOS reference
+* ---------------------------------------------------------------------------
+
+* five vbn units take the 5 uA pin current, so each copy unit sinks 1 uA
+xdn0    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xdn1    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xdn2    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xdn3    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xdn4    ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* bias filter, 100 kohm into the gates of every vbn copy
+xfr     ibias  vbn    vss         sky130_fd_pr__res_high_po  w=1   l=300
+
+* ---------------------------------------------------------------------------
+* PMOS reference
+* ---------------------------------------------------------------------------
+
+* two units through two pfet units, 1 uA each
+xcn0    vbp    vbn    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xcn1    vbp    vbn    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xdp0    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xdp1    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---------------------------------------------------------------------------
+* Line-end voltage
+* ---------------------------------------------------------------------------
+
+* Two pfet units source 2 uA into an nfet diode and a 150 kohm res_high_po.
+* The diode sets about 0.65 V and the resistor adds 0.3 V, which clears the
+* divider's input gates under the end device's drain.
+xep0    vend   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xep1    vend   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xer     vend   vex    vss         sky130_fd_pr__res_high_po  w=1   l=460
+xed     vex    vex    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* bypass, because V_END only drives the two end amplifiers' gates
+xcv     vend   vss                sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+.ends spot_bias

@@ -1,0 +1,47 @@
+* ---------------------------------------------------------------------------
+* end.spice  regulated common-gate line-end conveyor
+* ---------------------------------------------------------------------------
+
+.subckt spot_end line out vend vbn vdd vss
+
+* ---------------------------------------------------------------------------
+* Common-gate device
+* ---------------------------------------------------------------------------
+
+* Low threshold, so its gate stays above 0.2 V at 7 uA with the line at V_END.
+* W/L = 40 keeps it near weak inversion, where the source follows the gate.
+xcg     out    gate   line   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* ---------------------------------------------------------------------------
+* Regulation amplifier, input stage
+* ---------------------------------------------------------------------------
+
+* NMOS pair, because the inputs sit near 1 V and a PMOS pair would lose its
+* tail at 1.62 V
+xtail   st     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xin1    d1     sense  st     vss  sky130_fd_pr__nfet_01v8      w=8   l=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
+xin2    d2     vend   st     vss  sky130_fd_pr__nfet_01v8      w=8   l=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
+xld1    d1     d1     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xld2    d2     d1     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ---------------------------------------------------------------------------
+* Output stage
+* ---------------------------------------------------------------------------
+
+* 4 uA; W/L four times the load's. Long devices for the gain of 66 dB at
+* 20 nA on the fast corner at 105 C.
+xdrv    gate   d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=8   l=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
+xsink   gate   vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=4   l=4   ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* Miller capacitor, 2 pF for a unity-gain frequency near 2 MHz
+xcc     cz     gate               sky130_fd_pr__cap_mim_m3_1   w=31  l=31
+xrz     d2     cz     vss         sky130_fd_pr__res_high_po    w=1   l=30
+
+* Loop-gain probe, zero volts in normal use
+vloop   line   sense  dc 0 ac 0
+
+* wire loads
+cwgate  gate   vss    3f
+cwd2    d2     vss    2f
+
+.ends spot_end
