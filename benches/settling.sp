@@ -9,13 +9,17 @@
 vsup  vsup  0 {vdd}
 vlvl  level 0 0.5
 
-* 5.50 to 9.50 at 5 us and back at 25 us, each in 100 ns
-vpos pos 0 pwl(0 5.50 5u 5.50 5.1u 9.50 25u 9.50 25.1u 5.50 45u 5.50)
+* Six steps, each in 100 ns, 30 us apart: out from the edge of the inner
+* pixels to the far edge and back. The steps at the edges leave the smaller
+* end current near 30 nA, where the divider inputs are slowest.
+vpos pos 0 pwl(0 1.50 5u 1.50 5.1u 5.50 35u 5.50 35.1u 9.50 65u 9.50
++ 65.1u 13.50 95u 13.50 95.1u 9.50 125u 9.50 125.1u 5.50 155u 5.50
++ 155.1u 1.50 185u 1.50)
 
 .control
 set num_threads=1
 save v(vout) v(vref) v(pos)
-tran 10n 45u
+tran 20n 185u
 
 * an aborted or short transient gives no figure
 strcmp aborted "$curplot" "const"
@@ -23,33 +27,39 @@ if $aborted = 0
   echo "settling: the transient did not run, no figure"
 else
   let tend = vecmax(time)
-  if tend lt 44.9e-6
+  if tend lt 184.9e-6
     echo "settling: the transient stopped at $&tend s, no figure"
   else
-
-    * final value: mean of the last 1 us of each dwell
     let xest = 16*v(vout)/v(vref) - 0.5
-    meas tran final_up avg xest from=24u to=25u
-    meas tran final_down avg xest from=44u to=45u
+    let worst = 0
+    let unsettled = 0
+    let step = 0
+    while step lt 6
+      let start = 5e-6 + step*30e-6
+      let stop = start + 30e-6
+      let from = stop - 1e-6
 
-    * last sample outside 0.04 pitch of the final value, from each step's start
-    let outside_up = (abs(xest - final_up) gt 0.04)*(time gt 5e-6)*(time lt 25e-6)
-    let outside_down = (abs(xest - final_down) gt 0.04)*(time gt 25e-6)*(time lt 45e-6)
-    let last_up = vecmax(time*outside_up)
-    let last_down = vecmax(time*outside_down)
-    let settle_up = (last_up - 5e-6)*1e6
-    let settle_down = (last_down - 25e-6)*1e6
-    print final_up final_down settle_up settle_down
-
-    * a reading still outside at the end of a dwell has not settled
-    if last_up lt 24e-6 & last_down lt 44e-6
-      let worst = settle_up
-      if settle_down gt settle_up
-        let worst = settle_down
+      * final value over the last 1 us of the dwell, then the last sample
+      * outside 0.04 pitch of it
+      meas tran final avg xest from=$&from to=$&stop
+      let outside = (abs(xest - final) gt 0.04)*(time gt start)*(time lt stop)
+      let last = vecmax(time*outside)
+      let settle = (last - start)*1e6
+      echo "step $&step: final $&final pitch, settled after $&settle us"
+      if last gt from
+        let unsettled = unsettled + 1
       end
+      if settle gt worst
+        let worst = settle
+      end
+      let step = step + 1
+    end
+
+    * a reading still outside in the last 1 us of a dwell has not settled
+    if unsettled = 0
       echo "settle_us = $&worst"
     else
-      echo "settling: a step did not settle within its dwell, no figure"
+      echo "settling: $&unsettled step(s) did not settle within 30 us, no figure"
     end
   end
 end

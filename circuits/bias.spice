@@ -32,13 +32,14 @@ xdp1    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  
 * Line-end voltage
 * ---------------------------------------------------------------------------
 
-* Two pfet units source 2 uA into an nfet diode and a 150 kohm res_high_po.
-* The diode sets about 0.65 V and the resistor adds 0.3 V, which clears the
-* divider's input gates under the end device's drain.
+* Two pfet units source 2 uA into 225 kohm and a replica of the divider's
+* input device. V_END follows the divider input gates over process and
+* temperature and stays 0.45 V above a 2 uA input, which leaves the end
+* device its drain headroom.
 xep0    vend   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xep1    vend   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xer     vend   vex    vss         sky130_fd_pr__res_high_po  w=1   l=460
-xed     vex    vex    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xer     vend   vex    vss         sky130_fd_pr__res_high_po  w=1   l=690
+xed     vex    vex    vss    vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * bypass, because V_END only drives the two end amplifiers' gates
 xcv     vend   vss                sky130_fd_pr__cap_mim_m3_1  w=30  l=30

@@ -9,13 +9,14 @@
 * ---------------------------------------------------------------------------
 
 * All four bulks on vss, so I_p/I_n = I_B/I_A in weak inversion. The slope
-* factor still moves with the source voltage in this process, so the
-* outputs are four times wider than the inputs: at 1 uA peak the input sum
-* is near I_u/4 and the common source then sits within 10 mV of the floor.
-* The outputs hold 200 um^2 each for matching, and the small inputs keep
-* the gate nodes near 2 pF for settling.
-xma     in_a   in_a   floor  vss  sky130_fd_pr__nfet_01v8  w=50  l=1   ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmb     in_b   in_b   floor  vss  sky130_fd_pr__nfet_01v8  w=50  l=1   ad=14.5 as=14.5 pd=100.6 ps=100.6
+* factor of nfet_01v8 still moves with the source voltage, by about 0.1% of
+* the log ratio per mV between common source and floor, so the outputs are
+* five times wider than the inputs. That puts the common source on the floor
+* at an input sum near 0.5 uA, the middle of the 1 uA rows. The outputs hold
+* 200 um^2 each for matching, and the small inputs keep each gate node near
+* 2 pF for settling.
+xma     in_a   in_a   floor  vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6 as=11.6 pd=80.6  ps=80.6
+xmb     in_b   in_b   floor  vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6 as=11.6 pd=80.6  ps=80.6
 xmn     out_n  in_a   common vss  sky130_fd_pr__nfet_01v8  w=200 l=1   ad=58   as=58   pd=400.6 ps=400.6
 xmp     out_p  in_b   common vss  sky130_fd_pr__nfet_01v8  w=200 l=1   ad=58   as=58   pd=400.6 ps=400.6
 

@@ -17,12 +17,13 @@ xcg     out    gate   line   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1   ad=11
 * ---------------------------------------------------------------------------
 
 * NMOS pair, because the inputs sit near 1 V and a PMOS pair would lose its
-* tail at 1.62 V
+* tail at 1.62 V. The PMOS loads and driver are low-threshold: a pfet_01v8
+* diode needs 1.2 V at -40 C on ss, which starved the pair at V_END.
 xtail   st     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xin1    d1     sense  st     vss  sky130_fd_pr__nfet_01v8      w=8   l=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
 xin2    d2     vend   st     vss  sky130_fd_pr__nfet_01v8      w=8   l=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
-xld1    d1     d1     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
-xld2    d2     d1     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xld1    d1     d1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xld2    d2     d1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2   l=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ---------------------------------------------------------------------------
 * Output stage
@@ -30,7 +31,7 @@ xld2    d2     d1     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2   l=4   ad=0.
 
 * 4 uA; W/L four times the load's. Long devices for the gain of 66 dB at
 * 20 nA on the fast corner at 105 C.
-xdrv    gate   d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=8   l=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
+xdrv    gate   d2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
 xsink   gate   vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=4   l=4   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Miller capacitor, 2 pF for a unity-gain frequency near 2 MHz

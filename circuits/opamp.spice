@@ -23,16 +23,18 @@ xtail   st     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=4   ad=2.32  
 xin1    d1     inn    st     vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
 xin2    d2     inp    st     vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
 
-* mirror load, L = 2 against offset from mismatch
-xld1    d1     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=2   l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xld2    d2     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=2   l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+* mirror load, 16 um^2 each against offset from mismatch
+xld1    d1     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xld2    d2     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---------------------------------------------------------------------------
 * Output stage
 * ---------------------------------------------------------------------------
 
-* 8 uA; W/L four times the load's, so no systematic offset
-xdrv    out    d2     vss    vss  sky130_fd_pr__nfet_01v8  w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+* 8 uA; W/L four times the load's, so no systematic offset. The driver is
+* wide so that it stays near weak inversion with the output 10 mV above vss,
+* where a narrow one lost all loop gain at 25 nA of I_p.
+xdrv    out    d2     vss    vss  sky130_fd_pr__nfet_01v8  w=32  l=2   ad=9.28  as=9.28  pd=64.58  ps=64.58
 xsrc    out    pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16  l=4   ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * Miller capacitor with nulling resistor near 1/gm of the driver

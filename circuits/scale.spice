@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * Eight equal resistors R = 400 kOhm, each four series res_high_po units
 * (w = 1.41 um, l = 433 um, 100 kOhm at 27 C). Units of one resistor are
-* separate instances, so each resistor draws its own mismatch.
+* separate instances, so each resistor draws its own mismatch. Two more
+* units form R/2 in series with op amp 1's input.
 .subckt spot_scale vref mid fb out fb2 out2 sum tail vss
 
 * vref to mid
@@ -46,18 +47,30 @@ xout2_fb2_4  out2_fb2_c   fb2          vss sky130_fd_pr__res_high_po w=1.41 l=43
 xout_sum_1   out          out_sum_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout_sum_2   out_sum_a    out_sum_b    vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout_sum_3   out_sum_b    out_sum_c    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xout_sum_4   out_sum_c    sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout_sum_4   out_sum_c    average      vss sky130_fd_pr__res_high_po w=1.41 l=433
 
 * out2 to sum
 xout2_sum_1  out2         out2_sum_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout2_sum_2  out2_sum_a   out2_sum_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout2_sum_3  out2_sum_b   out2_sum_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
-xout2_sum_4  out2_sum_c   sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+xout2_sum_4  out2_sum_c   average      vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* average to sum, R/2 in series with op amp 1's input
+xaverage_1   average      average_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xaverage_2   average_a    sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+
+* Lead capacitors across the two feedback resistors. The resistor
+* parasitics, the divider drain and the op amp gate leave about 0.4 pF on
+* fb and fb2, which puts a pole near 2 MHz into each output loop and left
+* about 20 deg of margin. 0.5 pF across R from the output cancels it.
+xcf   out   fb   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcf2  out2  fb2  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * unit-current servo
-* Op amp 1 integrates on this capacitor. Its loop gain through the divider
-* tail is near 30 at DC and would otherwise cross over above the output
-* loops, which oscillates. 20 pF puts the crossover near 0.5 MHz.
+* Op amp 1 integrates on this capacitor through R/2 + R/2, so the loop
+* crosses over near gm/(2*Ci) of the divider tail, about 0.2 MHz. Without
+* the series R/2 it crossed near 0.4 MHz, where the lead capacitors' pole
+* (R*Cf, 0.8 MHz) left 38 deg of margin.
 xci  tail  sum  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends

@@ -21,3 +21,67 @@ stated.
        a file instead of comparing, so the running maximum over the light
        levels never moved.
      - The comparisons use 'gt' and 'lt'.
+   * - unit-current loop
+     - With op amp 1 built like op amps 2 and 3, the loop through the
+       divider tail has a gain near 30 at DC (tail transconductance times
+       R/2), so it crossed over above the output loops. The function bench
+       at typical showed the tail swinging between the rails from 2 us on
+       and readings of 1.7 to 7.3 pitch.
+     - Op amp 1 integrates on a 20 pF MIM capacitor from tail to sum, placed
+       in spot_scale, which now has a tail port. The function bench then
+       read within 0.093 pitch.
+   * - divider log-ratio gain
+     - With four equal loop devices the common source sat 45 mV below the
+       floor at 1 uA peak (input sum 0.44 uA against I_u = 2.5 uA). The
+       slope factor of nfet_01v8 moves with the source voltage, so the
+       output log ratio came out 5% short of the input's, and the peak
+       bench at typical read 0.21 pitch toward the centre at x = 1.50 and
+       13.50. Divider-only DC runs at typical give about 0.1% of log ratio
+       per mV between common source and floor. Lengths of 1 and 4 um, W/L
+       up to 500, and bulks tied to sources (0.05% per mV) did not remove
+       it, so it is neither drain-induced barrier lowering nor the
+       inversion level alone.
+     - The outputs are five times wider than the inputs, which puts the
+       common source on the floor at an input sum near 0.5 uA, the middle
+       of the 1 uA rows. The ratio then moves by about 3.4% for each
+       factor e of input sum, which remains in the shift row and at widths
+       0.30 and 2.00.
+   * - divider input drive
+     - The plan drives each divider input gate from an amplifier that holds
+       its drain at V_REF/2. That loop's gain is proportional to the end
+       current, which spans 20 nA to 7 uA, while its second pole is the
+       amplifier's output resistance against about 4 pF of gate. Worked
+       through by hand, no compensation found keeps 45 degrees at 7 uA and
+       settles in 5 us at 20 nA with a uA-biased amplifier. It was not
+       simulated.
+     - The inputs are diode-connected, a single-pole loop at every current.
+       The drains then differ by n U_T ln(I_A/I_B), which the peak bench
+       did not show: lengths of 1 and 4 um gave the same reading at x = 2.00. The
+       divider has no vref2 or vbn port, and takes vbp for its floor.
+   * - divider floor
+     - A diode-connected floor device sits at 0.36 to 0.50 V across the
+       input sum range in a typical-corner DC run, which leaves no room for
+       the common source below the output drains at 0.5 V.
+     - The floor is a 25 kohm res_high_po carrying 6 uA of its own from a
+       PMOS source on vbp, so it rests near 0.12 V at 1 uA peak.
+   * - pixel conveyor copies
+     - The NMOS copy units (W = 2, L = 8 with W = 4, L = 0.5 on top) left
+       saturation at 10 uA on slow_cold, where diff sits at 0.25 V, and the
+       diff copy lost 1.36%.
+     - Units of W = 8, L = 4 with W = 16, L = 1 on top. The error is now at
+       most 0.73% from 50 nA to 10 uA at the three corners.
+   * - pixel conveyor loop
+     - A plain 40 dB regulation amplifier gave 34 to 39 degrees of margin
+       near 1 uA in the loop_conveyor bench.
+     - A 190 kohm and 0.5 pF lag network on the amplifier output and
+       0.2 pF from pd to that output. The least margin is now 69 degrees
+       (fast_hot, 50 nA).
+   * - line-end amplifier headroom
+     - On slow_cold the end amplifier's pfet_01v8 mirror diode needed about
+       1.2 V, which left its NMOS input pair in triode with the inputs at
+       V_END. The line ends sat at 0.915 V against V_END = 1.18 V and
+       differed by 4 mV, and the function bench read 0.37 pitch off.
+     - Low-threshold PMOS loads and driver in the end amplifier, and V_END
+       from a replica of the divider input device plus 225 kohm at 2 uA in
+       spot_bias. The ends then sit within 0.2 mV of V_END = 1.065 V at
+       x = 2.00 on slow_cold.
