@@ -64,8 +64,8 @@ cw_sum  sum      vss      10f
 cw_out2 out2     vss      10f
 cw_vout vout     vss      30f
 
-* Newton fails from zero at the lopsided points and the transient fallback
-* stops short of regulation, so every loop node is given its expected value.
+* Newton fails from zero at the lopsided points, so the loop nodes start
+* at their expected values.
 .nodeset v(mid)=0.5 v(sum)=0.5 v(fb)=0.5 v(fb2)=0.5 v(tail)=0.52
 .nodeset v(vout)={share} v(out2)={1 - share}
 

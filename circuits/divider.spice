@@ -15,10 +15,13 @@
 * at an input sum near 0.5 uA, the middle of the 1 uA rows. The outputs hold
 * 200 um^2 each for matching, and the small inputs keep each gate node near
 * 2 pF for settling.
-xma     in_a   in_a   floor  vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6 as=11.6 pd=80.6  ps=80.6
+xma     in_a   gate_a floor  vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6 as=11.6 pd=80.6  ps=80.6
 xmb     in_b   in_b   floor  vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6 as=11.6 pd=80.6  ps=80.6
-xmn     out_n  in_a   common vss  sky130_fd_pr__nfet_01v8  w=200 l=1   ad=58   as=58   pd=400.6 ps=400.6
+xmn     out_n  gate_a common vss  sky130_fd_pr__nfet_01v8  w=200 l=1   ad=58   as=58   pd=400.6 ps=400.6
 xmp     out_p  in_b   common vss  sky130_fd_pr__nfet_01v8  w=200 l=1   ad=58   as=58   pd=400.6 ps=400.6
+
+* loop-gain probe of the A input diode, zero volts in normal use
+vloopa  in_a   gate_a dc 0 ac 0
 
 * tail, 2.5 uA near weak inversion so it holds saturation with 0.1 V
 xtail   common tail   vss    vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6 as=11.6 pd=80.6  ps=80.6

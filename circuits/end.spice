@@ -8,9 +8,11 @@
 * Common-gate device
 * ---------------------------------------------------------------------------
 
-* Low threshold, so its gate stays above 0.2 V at 7 uA with the line at V_END.
-* W/L = 40 keeps it near weak inversion, where the source follows the gate.
-xcg     out    gate   line   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58
+* Low threshold and W/L = 160, so it stays near weak inversion up to 7 uA
+* and its gate stays above 0.4 V there on ff at 105 C. At W/L = 40 the gate
+* fell to 0.23 V, the sink left saturation and the amplifier had 59 dB.
+* L = 0.5 keeps the gate area, and so the line-end capacitance, of 40/1.
+xcg     out    gate   line   vdd  sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5 ad=23.2  as=23.2  pd=160.58 ps=160.58
 
 * ---------------------------------------------------------------------------
 * Regulation amplifier, input stage
@@ -35,8 +37,12 @@ xdrv    gate   d2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=4   ad=2.
 xsink   gate   vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=4   l=4   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Miller capacitor, 2 pF for a unity-gain frequency near 2 MHz
+* The nulling resistor is about 50 kohm, well above 1/gm of the driver, so
+* its zero sits near 2 MHz and offsets the line-end pole. That pole is
+* lowest against the crossover near 0.5 uA, where 10 kohm left 42 deg on
+* fast_hot.
 xcc     cz     gate               sky130_fd_pr__cap_mim_m3_1   w=31  l=31
-xrz     d2     cz     vss         sky130_fd_pr__res_high_po    w=1   l=30
+xrz     d2     cz     vss         sky130_fd_pr__res_high_po    w=1   l=150
 
 * Loop-gain probe, zero volts in normal use
 vloop   line   sense  dc 0 ac 0

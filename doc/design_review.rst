@@ -42,8 +42,12 @@ means that the named rows could not be met without the fix.
        n U_T ln(I_A/I_B), 60 to 80 mV at x = 2.00, which DIBL turns into a
        ratio error of several percent at short L.
      - blocks peak and shift at short L
-     - The inputs are active diodes whose drains sit at V_REF/2, the same
-       voltage as both output drains.
+     - The plan made the inputs active diodes with drains at V_REF/2. The
+       first cut uses plain diode-connected inputs instead, because the
+       active-diode loop could not be compensated over 20 nA to 7 uA (see
+       the design failures). At typical, lengths of 1 and 4 um gave the same
+       reading at x = 2.00, so the drain difference costs less than the
+       finding feared.
      - peak_error_030, shift, stability_divider
    * - 4
      - 50 dB of line-end amplifier gain leaves an end-voltage difference
@@ -97,7 +101,51 @@ means that the named rows could not be met without the fix.
      - The range is stated as 1.50 to 13.50.
      - none needed
 
-2 Not reached by the review
+2 Second review
+===============
+
+A second reading of the plan found the cases below. Each was checked with
+the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With the mean path dead the circuit is a plain centroid line, which
+       meets the rows at widths 0.30 to 1.00. Only width 2.00 shows the
+       fault, and that row is expected to stay unmet, so nothing gated a
+       dead or halved mean.
+     - false pass of the accuracy rows
+     - Two rows of the project's own: the core's mean-subtraction gain
+       within 0.97 to 1.03, and the peak error from x = 2.00 to 13.00 at
+       width 2.00 at most 0.15 pitch, both at every corner.
+     - mean_gain (mean bench), peak_centre_200
+   * - 12
+     - The settling bench stepped only between 5.50 and 9.50. A step to
+       1.50 leaves the smaller end current near 30 nA, about a third of the
+       symmetric case, and the divider input node slows in proportion.
+     - false pass of settling
+     - The bench steps 1.50 to 5.50, 5.50 to 9.50, 9.50 to 13.50 and back,
+       and reports the slowest of the six.
+     - settling
+   * - 13
+     - No block was clearly given the divider floor or its drain
+       reference. The floor must sink the whole input sum, up to 6.8 uA,
+       and each block designer could leave it to the other.
+     - blocks function
+     - spot_divider makes its own floor (25 kohm carrying 6 uA from a PMOS
+       source on vbp) and sinks the whole input sum there. The first cut
+       has no drain reference because its inputs are diode-connected, and
+       spot_bias makes neither.
+     - function, peak, loop_divider
+
+3 Not reached by the review
 ===========================
 
 The review did not reach the op amp input range and stability with the

@@ -85,3 +85,17 @@ stated.
        from a replica of the divider input device plus 225 kohm at 2 uA in
        spot_bias. The ends then sit within 0.2 mV of V_END = 1.065 V at
        x = 2.00 on slow_cold.
+   * - line-end loop margin
+     - The line-end pole falls lowest against the crossover near 0.5 uA of
+       end current. The loop_end bench gave 41.7 degrees there on fast_hot
+       and 45.4 degrees at typical with a 10 kohm nulling resistor.
+     - The nulling resistor is 50 kohm, which puts a left-half-plane zero
+       near 2 MHz over that pole. The least margin is now 73.4 degrees
+       (fast_hot, 0.5 uA).
+   * - line-end device at 7 uA
+     - With W/L = 40 the common-gate device entered strong inversion at
+       7 uA on fast_hot, its gate fell to 0.23 V, the amplifier's sink
+       left saturation and its gain fell to 58.7 dB.
+     - W/L = 160 at the same gate area (W = 80, L = 0.5) keeps the gate at
+       0.43 V. The least gain is now 77.4 dB over 10 nA to 7 uA at the
+       three corners, and 82.3 dB at 10 nA on fast_hot.
