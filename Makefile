@@ -7,7 +7,7 @@ NGSPICE  ?= ngspice
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test signoff pending check clean
+.PHONY: all demo plots test signoff pending check clean
 
 all: check
 
@@ -16,6 +16,20 @@ demo:
 	mkdir -p build/demo
 	cd build/demo && $(NGSPICE) -b ../../benches/peak.sp > peak.log 2>&1 || { tail -20 peak.log; exit 1; }
 	$(TCLSH) scripts/table.tcl build/demo/peak_sweep.txt
+
+# peak error against position at typical for the four widths, as committed
+# in doc/peak_error_typical.png
+WIDTHS := 0.30 0.50 1.00 2.00
+plots:
+	mkdir -p build/plots
+	for width in $(WIDTHS); do \
+	    sed -e "s/width=1.00/width=$$width/" \
+	        -e "s#^.include #.include $(CURDIR)/benches/#" \
+	        -e "s#peak_sweep.txt#sweep_$$width.txt#" benches/peak.sp > build/plots/peak_$$width.sp; \
+	    (cd build/plots && $(NGSPICE) -b peak_$$width.sp > peak_$$width.log 2>&1) || exit 1; \
+	done
+	$(TCLSH) scripts/plot.tcl doc/peak_error_typical.png -0.3 0.3 0.1 \
+	    $(foreach width,$(WIDTHS),build/plots/sweep_$(width).txt)
 
 test:
 	$(TCLSH) tests/run.tcl

@@ -99,3 +99,11 @@ stated.
      - W/L = 160 at the same gate area (W = 80, L = 0.5) keeps the gate at
        0.43 V. The least gain is now 77.4 dB over 10 nA to 7 uA at the
        three corners, and 82.3 dB at 10 nA on fast_hot.
+   * - photodiode width
+     - The bench photodiodes read the spot width from a global parameter,
+       so the peak deck never named {width} and signoff refused it. After
+       the width became an instance parameter, a pattern that matched only
+       single spaces left pixels 0 to 9 at the default width 1.00.
+     - Every photodiode instance, in the harness and in the ideal-algorithm
+       test, passes sigma={width}. The ideal-algorithm test failed three of
+       its four widths until it did.

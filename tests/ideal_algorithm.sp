@@ -16,22 +16,22 @@ vlvl level 0 1.0
 venda end_a 0 0.8
 vendb end_b 0 0.8
 
-xpd0  pd0  pos level 0 spot_photodiode index=0
-xpd1  pd1  pos level 0 spot_photodiode index=1
-xpd2  pd2  pos level 0 spot_photodiode index=2
-xpd3  pd3  pos level 0 spot_photodiode index=3
-xpd4  pd4  pos level 0 spot_photodiode index=4
-xpd5  pd5  pos level 0 spot_photodiode index=5
-xpd6  pd6  pos level 0 spot_photodiode index=6
-xpd7  pd7  pos level 0 spot_photodiode index=7
-xpd8  pd8  pos level 0 spot_photodiode index=8
-xpd9  pd9  pos level 0 spot_photodiode index=9
-xpd10 pd10 pos level 0 spot_photodiode index=10
-xpd11 pd11 pos level 0 spot_photodiode index=11
-xpd12 pd12 pos level 0 spot_photodiode index=12
-xpd13 pd13 pos level 0 spot_photodiode index=13
-xpd14 pd14 pos level 0 spot_photodiode index=14
-xpd15 pd15 pos level 0 spot_photodiode index=15
+xpd0  pd0  pos level 0 spot_photodiode index=0 sigma={width}
+xpd1  pd1  pos level 0 spot_photodiode index=1 sigma={width}
+xpd2  pd2  pos level 0 spot_photodiode index=2 sigma={width}
+xpd3  pd3  pos level 0 spot_photodiode index=3 sigma={width}
+xpd4  pd4  pos level 0 spot_photodiode index=4 sigma={width}
+xpd5  pd5  pos level 0 spot_photodiode index=5 sigma={width}
+xpd6  pd6  pos level 0 spot_photodiode index=6 sigma={width}
+xpd7  pd7  pos level 0 spot_photodiode index=7 sigma={width}
+xpd8  pd8  pos level 0 spot_photodiode index=8 sigma={width}
+xpd9  pd9  pos level 0 spot_photodiode index=9 sigma={width}
+xpd10 pd10 pos level 0 spot_photodiode index=10 sigma={width}
+xpd11 pd11 pos level 0 spot_photodiode index=11 sigma={width}
+xpd12 pd12 pos level 0 spot_photodiode index=12 sigma={width}
+xpd13 pd13 pos level 0 spot_photodiode index=13 sigma={width}
+xpd14 pd14 pos level 0 spot_photodiode index=14 sigma={width}
+xpd15 pd15 pos level 0 spot_photodiode index=15 sigma={width}
 
 vpd0  pd0 0 0.5
 vpd1  pd1 0 0.5
