@@ -73,6 +73,30 @@ xnfa    nfx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=
 xnfb    diff   nd     nfx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
 
 * ---------------------------------------------------------------------------
+* Keep-alive and difference-node clamp
+* ---------------------------------------------------------------------------
+
+* keep-alive, about 50 nA from nbias through two 0.42/16.8 units
+* A dark pixel otherwise carries only its dark current, a few fA at -40 C,
+* and its top diode took about 5 us to turn on. Every pixel gets the same
+* current, so the mean subtraction removes it.
+xkeep1  pd      nbias  keepmid vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkeep2  keepmid nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* clamp rail, one lvt follower below mean with about 45 nA
+xrail1  rail    nbias  railmid vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
+xrail2  railmid nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
+xfollow vdd     mean   rail    vss sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* The clamp diode takes the surplus mean current of a pixel below the mean,
+* so its difference node stops about 0.28 V above mean on slow_cold instead
+* of at vdd, and a rectifier turning on at 24 nA needs 2 us there, not 5 us.
+* The clamp runs about 500 times denser than the lvt follower, which keeps
+* the rectifier of a dark pixel below 0.1 nA. A surplus above the rail
+* current still lifts the node to vdd, as before.
+xclamp  diff    diff   rail    vss sky130_fd_pr__nfet_01v8      w=0.42 l=16   ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
 

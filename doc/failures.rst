@@ -107,3 +107,21 @@ stated.
      - Every photodiode instance, in the harness and in the ideal-algorithm
        test, passes sigma={width}. The ideal-algorithm test failed three of
        its four widths until it did.
+   * - dark pixel turn-on
+     - At -40 C a dark pixel carries a few fA, so after a step its
+       conveyor's top diode and copy node took about 5 us to turn on. The
+       settling bench on slow_cold read 8.4 to 11 us for every step,
+       including the symmetric 5.50 to 9.50 steps.
+     - Each conveyor sinks a keep-alive current of about 50 nA from pd.
+       Every pixel carries the same amount, so the mean subtraction removes
+       it.
+   * - rectifier gate slew
+     - A pixel below the mean drives its difference node to vdd. On
+       slow_cold the PMOS threshold is near 1 V, so the node had to fall
+       1.07 V at 24 nA before the rectifier conducted, about 4 us.
+     - An lvt follower on the mean bus sets a rail, and a long diode-
+       connected NMOS clamp holds the difference node about 0.28 V above the
+       mean. A clamp with its gate on the mean forced the rectifiers on at
+       typical and fast_hot, and an lvt rectifier leaked 1.8 nA per dark
+       pixel at fast_hot, so both were rejected. The settling bench then
+       read 4.89 us on slow_cold.

@@ -34,7 +34,31 @@ branch.
  ibias --> [bias] --> vbn, vbp, vend
 ```
 
-## 2 Pins
+## 2 Blocks
+
+Each block is one subcircuit in its own file under circuits/. The table
+below lists the leaf cells that sign-off simulates, and spot_core and
+spot_front hold wiring only.
+
+| Cell | Function |
+|---|---|
+| spot_conveyor | Regulated cascode on the photodiode cathode, PMOS amplifier with a lag network; copies the pixel current at 1/4 into the mean bus and the difference node |
+| spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node |
+| spot_rectifier | PMOS diode on the difference node and its unit output into a line tap |
+| spot_line | res_high_po line, 12.5 kohm half segments at the ends and 15 x 25 kohm between taps, 400 kohm in all |
+| spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more |
+| spot_divider | nfet_01v8 translinear divider, diode-connected 40 um^2 inputs on a 0.12 V floor, 200 um^2 outputs, tail |
+| spot_opamp | Two-stage Miller amplifier with low-threshold PMOS input pair, three instances |
+| spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor |
+| spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from a replica of the divider input |
+
+The first cut departs from the plan in three places, each recorded with its
+cause in doc/failures.rst. The divider inputs are diode-connected rather
+than active diodes, and their outputs are five times wider than the inputs.
+Op amp 1 integrates on a 20 pF capacitor in spot_scale. V_END is made from
+a replica of the divider input device.
+
+## 3 Pins
 
 The IP has the pins below.
 
@@ -46,11 +70,11 @@ The IP has the pins below.
 | vout | output | V_REF·(x + 0.5)/16 into 2 pF |
 | vdd, vss | supply | 1.62 to 1.98 V, vss is the substrate |
 
-## 3 Results
+## 4 Results
 
 RESULTS_TABLE
 
-## 4 Use
+## 5 Use
 
 Two commands set the project up and check it:
 
@@ -67,7 +91,7 @@ off. A `SIGNOFF OPEN` verdict means that every failing item is on the list in
 specification (ngspice, Magic, OpenVAF, Tcl) is served on this machine, so
 none was replaced.
 
-## 5 Files
+## 6 Files
 
 The files are laid out as below.
 
@@ -77,5 +101,6 @@ The files are laid out as below.
 | benches/ | ngspice testbenches, the bench photodiode and the pin harness |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | scripts/table.tcl | the transfer and error table that `make demo` prints |
+| scripts/plot.tcl | the error plot in doc/, made by `make plots` |
 | tests/ | own tests, their cases and the planted fault |
-| doc/ | design review findings and design failures |
+| doc/ | design review findings, design failures and the error plot |
