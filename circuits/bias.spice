@@ -32,10 +32,9 @@ xdp1    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  
 * Line-end voltage
 * ---------------------------------------------------------------------------
 
-* Two pfet units source 2 uA into 225 kohm and a replica of the divider's
-* input device. V_END follows the divider input gates over process and
-* temperature and stays 0.45 V above a 2 uA input, which leaves the end
-* device its drain headroom.
+* Two pfet units source 2 uA into 225 kohm and an nfet diode, so V_END
+* follows an NMOS gate voltage over process and temperature and leaves the
+* end device its drain headroom above the divider inputs.
 xep0    vend   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xep1    vend   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xer     vend   vex    vss         sky130_fd_pr__res_high_po  w=1   l=690

@@ -42,12 +42,12 @@ means that the named rows could not be met without the fix.
        n U_T ln(I_A/I_B), 60 to 80 mV at x = 2.00, which DIBL turns into a
        ratio error of several percent at short L.
      - blocks peak and shift at short L
-     - The plan made the inputs active diodes with drains at V_REF/2. The
-       first cut uses plain diode-connected inputs instead, because the
-       active-diode loop could not be compensated over 20 nA to 7 uA (see
-       the design failures). At typical, lengths of 1 and 4 um gave the same
-       reading at x = 2.00, so the drain difference costs less than the
-       finding feared.
+     - The plan made the inputs active diodes with drains at V_REF/2. That
+       loop could not be compensated over 20 nA to 7 uA (see the design
+       failures), so each input is a diode through a low-threshold cascode
+       that shares its gate and holds both input drains at the same low
+       voltage. A plain diode at L = 0.18 lost 4% of log ratio, as the
+       finding predicted.
      - peak_error_030, shift, stability_divider
    * - 4
      - 50 dB of line-end amplifier gain leaves an end-voltage difference
@@ -139,9 +139,9 @@ the shortest run that shows it.
        reference. The floor must sink the whole input sum, up to 6.8 uA,
        and each block designer could leave it to the other.
      - blocks function
-     - spot_divider makes its own floor (25 kohm carrying 6 uA from a PMOS
-       source on vbp) and sinks the whole input sum there. The first cut
-       has no drain reference because its inputs are diode-connected, and
+     - spot_divider makes its own floor (18 kohm carrying 10 uA from vbp
+       plus the whole input sum) and its own input-well bias. The first cut
+       needs no drain reference because its inputs are cascoded diodes, and
        spot_bias makes neither.
      - function, peak, loop_divider
 

@@ -125,3 +125,20 @@ stated.
        typical and fast_hot, and an lvt rectifier leaked 1.8 nA per dark
        pixel at fast_hot, so both were rejected. The settling bench then
        read 4.89 us on slow_cold.
+   * - divider level dependence
+     - With W/L = 40 inputs and W/L = 200 outputs the log-ratio gain still
+       moved 15% with the input sum (0.960 at 0.15 uA to 1.114 at 7 uA,
+       typical, divider-only DC runs), and the shift bench read 0.416 pitch.
+       Forcing the floor from 0.05 to 0.35 V at a fixed sum moved it by
+       0.1%, so the cause is the inputs' inversion level, which reaches
+       moderate inversion at a few uA while the outputs stay at a fixed
+       level, and not the source voltage named in the earlier entry.
+     - Short, wide loop devices (L = 0.18, inputs W = 500, outputs twice
+       that), a low-threshold cascode in each input diode that holds both
+       input drains at the same low voltage (a plain diode at this length
+       lost 4% through DIBL), and an input p-well at 0.25 V below a floor
+       that rises with the input sum, whose growing reverse bias cancels
+       most of the remaining drift. The outputs' well is tied to the common
+       source. The ratio now holds within 0.7% from 0.15 to 7 uA at typical
+       and the shift bench reads 0.046 pitch. Fast_hot still loses 4% at
+       0.15 uA. The loop devices need isolated p-wells in layout.

@@ -42,21 +42,24 @@ spot_front hold wiring only.
 
 | Cell | Function |
 |---|---|
-| spot_conveyor | Regulated cascode on the photodiode cathode, PMOS amplifier with a lag network; copies the pixel current at 1/4 into the mean bus and the difference node |
+| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 1/4 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
 | spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node |
 | spot_rectifier | PMOS diode on the difference node and its unit output into a line tap |
 | spot_line | res_high_po line, 12.5 kohm half segments at the ends and 15 x 25 kohm between taps, 400 kohm in all |
 | spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more |
-| spot_divider | nfet_01v8 translinear divider, diode-connected 40 um^2 inputs on a 0.12 V floor, 200 um^2 outputs, tail |
+| spot_divider | nfet_01v8 translinear divider, cascoded diode inputs and a double-width output pair, each pair in its own p-well, floor of 18 kohm at 10 uA plus the input sum |
 | spot_opamp | Two-stage Miller amplifier with low-threshold PMOS input pair, three instances |
 | spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor |
-| spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from a replica of the divider input |
+| spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from an nfet diode and 225 kohm at 2 uA |
 
-The first cut departs from the plan in three places, each recorded with its
-cause in doc/failures.rst. The divider inputs are diode-connected rather
-than active diodes, and their outputs are five times wider than the inputs.
-Op amp 1 integrates on a 20 pF capacitor in spot_scale. V_END is made from
-a replica of the divider input device.
+The first cut departs from the plan in several places, each recorded with
+its cause in doc/failures.rst. The divider inputs are cascoded diodes
+rather than active diodes, its devices sit in isolated p-wells (deep n-well
+in layout) rather than on the substrate, and its outputs are twice as wide
+as its inputs. Op amp 1 integrates on a 20 pF capacitor in spot_scale. V_END
+is made from an nfet diode and 225 kohm at 2 uA. Each conveyor carries a
+keep-alive current and clamps its difference node, so that a dark pixel
+turns on within the settling time at -40 C.
 
 ## 3 Pins
 
