@@ -34,7 +34,50 @@ branch.
  ibias --> [bias] --> vbn, vbp, vend
 ```
 
-## 2 Blocks
+## 2 Results
+
+The figures below come from `signoff run signoff/spot.toml` on a clean
+clone on 2026-12-22, on the schematic (with junction areas and estimated
+wire loads). No layout is extracted yet and the model is not built. A dash
+marks a corner that the row does not name.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| peak_error_030 (pitch) | ≤ 0.15 | 0.137 | 0.149 | 0.240 | pending, fast_hot |
+| peak_error_050 (pitch) | ≤ 0.15 | 0.079 | 0.084 | 0.144 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.033 | 0.031 | 0.079 | met |
+| peak_error_200 (pitch) | ≤ 0.15 | 0.216 | 0.212 | 0.250 | pending, algorithm alone 0.192 |
+| peak_centre_200, x = 2.00 to 13.00 (pitch) | ≤ 0.15 | 0.079 | 0.075 | 0.110 | met |
+| shift (pitch) | ≤ 0.05 | 0.046 | - | - | met |
+| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.890 | - | - | pending |
+| settling (us) | ≤ 5 | - | 6.63 | - | pending |
+| supply_current (uA) | ≤ 400 | 149.6 | - | - | met |
+| function_typical (pitch) | ≤ 0.15 | 0.029 | - | - | met |
+| function (pitch) | ≤ 0.15 | 0.029 | 0.027 | 0.074 | met |
+| mean_gain | 0.97 to 1.03 | 1.018 | 1.036 | 1.001 | pending, slow_cold |
+| stability_conveyor (deg) | ≥ 45 | 75.5 | 82.5 | 69.3 | met |
+| stability_end (deg) | ≥ 45 | 86.0 | 88.8 | 73.5 | met |
+| line-end amplifier gain, least (dB) | ≥ 66 by design | 80.7 | 78.1 | 79.7 | met |
+| stability_divider (deg) | ≥ 45 | 71.2 | 72.0 | 72.1 | met |
+| stability_reference (deg) | ≥ 45 | 59.0 | 55.5 | 62.0 | met |
+| stability_output (deg) | ≥ 45 | 61.7 | 64.7 | 57.1 | met |
+| startup (us) | ≤ 20 | 12.2 | 16.2 | 12.6 | met |
+| model_agreement (pitch) | ≤ 0.03 | - | - | - | pending, no model yet |
+| model_stretch (pitch, stretch) | ≤ 0.05 | - | - | - | not measured, no model yet |
+
+The mean_gain and peak_centre_200 rows are the project's own. They catch a
+dead or halved mean path, which the specification's rows at widths 0.30 to
+1.00 would pass. The planted fault (two line taps swapped) fails
+function_typical as intended. Every open item, with its reason, is in
+signoff/pending.
+
+The plot below shows the reading error against spot position at typical
+for widths 0.30 (blue), 0.50 (red), 1.00 (green) and 2.00 (purple), in
+pitches, from the schematic. It is made by `make plots`.
+
+![peak error at typical](doc/peak_error_typical.png)
+
+## 3 Blocks
 
 Each block is one subcircuit in its own file under circuits/. The table
 below lists the leaf cells that sign-off simulates, and spot_core and
@@ -61,7 +104,7 @@ is made from an nfet diode and 225 kohm at 2 uA. Each conveyor carries a
 keep-alive current and clamps its difference node, so that a dark pixel
 turns on within the settling time at -40 C.
 
-## 3 Pins
+## 4 Pins
 
 The IP has the pins below.
 
@@ -72,10 +115,6 @@ The IP has the pins below.
 | ibias | input | 5 uA sunk by the IP |
 | vout | output | V_REF·(x + 0.5)/16 into 2 pF |
 | vdd, vss | supply | 1.62 to 1.98 V, vss is the substrate |
-
-## 4 Results
-
-RESULTS_TABLE
 
 ## 5 Use
 
