@@ -52,8 +52,8 @@ op
 strcmp ran "$curplot" "const"
 if $ran ne 0
   let line = i(vend)
-  let mean = (250e-9 + 15*25e-9)/16
-  let gain = (250e-9 - line)/mean
+  let mean = @imean[dc]/16
+  let gain = (@i7[dc] - line)/mean
   print line
   echo "gain = $&gain"
 else
