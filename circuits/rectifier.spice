@@ -4,10 +4,18 @@
 
 .subckt spot_rectifier diff tap vdd vss
 
-* diode and output, interdigitated pair
-* W = L = 4: weak to moderate inversion up to 2.4 uA, so the tap keeps its
-* saturation with the line at 1.35 V; small enough to turn on from vdd in 1 us
-xmd diff diff vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo tap  diff vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode and output are each a matched pfet_01v8 at vdd under an lvt device
+* on the same gate. The upper device holds the lower one's drain near
+* vdd - 0.15 V, so the output copies the diode while the tap swings with
+* the line. A plain 4/4 output lost 0.6% against its diode on slow_cold,
+* which the mean bench read as a mean gain of 1.036.
+
+* diode, 4/4 for weak to moderate inversion up to 2.4 uA
+xmd   dx   diff  vdd  vdd  sky130_fd_pr__pfet_01v8      w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmdc  diff diff  dx   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* output into the tap
+xmo   ox   diff  vdd  vdd  sky130_fd_pr__pfet_01v8      w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmoc  tap  diff  ox   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 .ends spot_rectifier
