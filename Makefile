@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 SIGNOFF  ?= signoff
-NGSPICE  ?= ngspice
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -11,25 +10,22 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: check
 
-# whole front end at typical, width 1.00
+# whole front end at typical, width 1.00, through signoff for the kit. A
+# missed row does not stop these targets; a missing sweep file does.
+PEAKRUN := build/signoff/spot.sim.peak/spec/peak
 demo:
-	mkdir -p build/demo
-	cd build/demo && $(NGSPICE) -b ../../benches/peak.sp > peak.log 2>&1 || { tail -20 peak.log; exit 1; }
-	$(TCLSH) scripts/table.tcl build/demo/peak_sweep.txt
+	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=1.00 --samples 0
+	$(TCLSH) scripts/table.tcl $(PEAKRUN)/typical_width_1.0/peak_sweep.txt
 
 # peak error against position at typical for the four widths, as committed
 # in doc/peak_error_typical.png
-WIDTHS := 0.30 0.50 1.00 2.00
 plots:
-	mkdir -p build/plots
-	for width in $(WIDTHS); do \
-	    sed -e "s/width=1.00/width=$$width/" \
-	        -e "s#^.include #.include $(CURDIR)/benches/#" \
-	        -e "s#peak_sweep.txt#sweep_$$width.txt#" benches/peak.sp > build/plots/peak_$$width.sp; \
-	    (cd build/plots && $(NGSPICE) -b peak_$$width.sp > peak_$$width.log 2>&1) || exit 1; \
-	done
-	$(TCLSH) scripts/plot.tcl doc/peak_error_typical.png -0.3 0.3 0.1 \
-	    $(foreach width,$(WIDTHS),build/plots/sweep_$(width).txt)
+	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=0.30,0.50,1.00,2.00 --samples 0
+	$(TCLSH) scripts/plot.tcl doc/peak_error_typical.png \
+	    "width 0.30=$(PEAKRUN)/typical_width_0.3/peak_sweep.txt" \
+	    "width 0.50=$(PEAKRUN)/typical_width_0.5/peak_sweep.txt" \
+	    "width 1.00=$(PEAKRUN)/typical_width_1.0/peak_sweep.txt" \
+	    "width 2.00=$(PEAKRUN)/typical_width_2.0/peak_sweep.txt"
 
 test:
 	$(TCLSH) tests/run.tcl

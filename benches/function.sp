@@ -1,5 +1,4 @@
 * function.sp  whole front end in transient, five spot positions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include photodiode.spice
 .include harness.spice

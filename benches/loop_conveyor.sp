@@ -1,5 +1,4 @@
 * loop_conveyor.sp  regulation loop gain of spot_conveyor, 1 fA to 10 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/conveyor.spice
 
 .param vdd=1.8

@@ -1,5 +1,4 @@
 * loop_divider.sp  loop gain of the divider's A input diode, 10 nA to 7 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/line.spice
 .include ../circuits/end.spice

@@ -1,5 +1,4 @@
 * loop_output.sp  loop gain of op amps 2 and 3, I_p from 25 nA to 2.5 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/divider.spice
 .include ../circuits/opamp.spice

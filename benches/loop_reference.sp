@@ -1,5 +1,4 @@
 * loop_reference.sp  unit-current loop gain, input sum from 0.1 to 7 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/divider.spice
 .include ../circuits/opamp.spice

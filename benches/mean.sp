@@ -1,5 +1,4 @@
 * mean.sp  mean-subtraction gain of the core
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/subtractor.spice
 .include ../circuits/rectifier.spice
 .include ../circuits/line.spice

@@ -1,34 +1,73 @@
 * peak.sp  position sweep at 1 uA, reading error over the inner 12 pixels
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include photodiode.spice
 .include harness.spice
+.include staircase.spice
 
 .param vdd=1.8 width=1.00
 
 vsup  vsup  0 {vdd}
-vpos  pos   0 1.5
 vlvl  level 0 1.0
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(pos)
-dc vpos 1.5 13.5 0.25
+save v(vout) v(vref)
+let points = 49
+let dwell = 16e-6
+let stop = points*dwell
+tran 0.2u $&stop 0 0.5u
 
-* x from 1.50 to 13.50 is 49 points, 2.00 to 13.00 are points 2 to 46
-let xest  = 16*v(vout)/v(vref) - 0.5
-let error = xest - v(pos)
-print v(pos) xest error
-wrdata peak_sweep.txt xest
-if length(error) = 49
-  let magnitude = abs(error)
-  let centre = magnitude[2,46]
-  let worst = vecmax(magnitude)
-  let worst_centre = vecmax(centre)
-  echo "error_pitch = $&worst"
-  echo "centre_error_pitch = $&worst_centre"
+* an aborted or short transient gives no figure
+strcmp aborted "$curplot" "const"
+if $aborted = 0
+  echo "peak: the transient did not run, no figure"
 else
-  echo "peak: the sweep stopped short, no figure"
+  let tend = vecmax(time)
+  if tend lt stop - 1e-9
+    echo "peak: the transient stopped at $&tend s, no figure"
+  else
+
+    * Each point is read 1 us before its dwell ends and again 3 us
+    * earlier. A point that still moves by more than 0.003 pitch has not
+    * settled, and the run then gives no figure.
+    let xest = 16*v(vout)/v(vref) - 0.5
+    let position = vector(points)
+    let reading = vector(points)
+    let drift = vector(points)
+    let k = 0
+    while k lt points
+      let late = (k + 1)*dwell - 1e-6
+      let early = late - 3e-6
+      meas tran before find xest at=$&early
+      meas tran after find xest at=$&late
+      let position[k] = 1.5 + 0.25*k
+      let reading[k] = after
+      let drift[k] = abs(after - before)
+      let k = k + 1
+    end
+    let error = reading - position
+    let moving = vecmax(drift)
+    print position reading error drift
+
+    if moving lt 0.003
+      let magnitude = abs(error)
+      let centre = magnitude[2,46]
+      let worst = vecmax(magnitude)
+      let worst_centre = vecmax(centre)
+      echo "error_pitch = $&worst"
+      echo "centre_error_pitch = $&worst_centre"
+    else
+      echo "peak: a point moved $&moving pitch in its last 3 us, no figure"
+    end
+
+    * sweep file for the demo table: x, x_est
+    set sweep = "$curplot"
+    setplot new
+    let position = {$sweep}.position
+    let reading = {$sweep}.reading
+    setscale position
+    wrdata peak_sweep.txt reading
+  end
 end
 .endc
 .end

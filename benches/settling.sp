@@ -1,5 +1,4 @@
 * settling.sp  4-pitch steps of a 0.5 uA width-1.00 spot, both directions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include photodiode.spice
 .include harness.spice

@@ -1,44 +1,70 @@
 * shift.sp  reading against light level, 0.5 to 10 uA at width 1.00
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include photodiode.spice
 .include harness.spice
+.include staircase.spice
 
 .param vdd=1.8 width=1.00
 
 vsup  vsup  0 {vdd}
-vpos  pos   0 1.5
 vlvl  level 0 0.5
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(pos)
+save v(vout) v(vref)
+let points = 49
+let dwell = 16e-6
+let stop = points*dwell
+let levels = 0
+let unsettled = 0
 
-* one sweep a level, plots dc1 to dc5
+* one staircase a level, read as in the peak bench
 foreach level 0.5 1 2 5 10
   alter vlvl dc = $level
-  dc vpos 1.5 13.5 0.25
-  let xest = 16*v(vout)/v(vref) - 0.5
-  print v(pos) xest
+  tran 0.2u $&stop 0 0.5u
+  strcmp aborted "$curplot" "const"
+  if $aborted ne 0
+    let tend = vecmax(time)
+    if tend gt stop - 1e-9
+      let xest = 16*v(vout)/v(vref) - 0.5
+      let reading = vector(points)
+      let k = 0
+      while k lt points
+        let late = (k + 1)*dwell - 1e-6
+        let early = late - 3e-6
+        meas tran before find xest at=$&early
+        meas tran after find xest at=$&late
+        let reading[k] = after
+        if abs(after - before) gt 0.003
+          let unsettled = unsettled + 1
+        end
+        let k = k + 1
+      end
+      print reading
+      if levels = 0
+        set sweeps = $curplot
+      else
+        set sweeps = ( $sweeps $curplot )
+      end
+      let levels = levels + 1
+    end
+  end
 end
 
 * 'gt' and 'lt', because '>' redirects in a control block
-if length(dc1.xest) = 49 & length(dc2.xest) = 49 & length(dc3.xest) = 49 & length(dc4.xest) = 49 & length(dc5.xest) = 49
-  let high = dc1.xest
-  let low = dc1.xest
-  let high = high + (dc2.xest - high)*(dc2.xest gt high)
-  let low = low + (dc2.xest - low)*(dc2.xest lt low)
-  let high = high + (dc3.xest - high)*(dc3.xest gt high)
-  let low = low + (dc3.xest - low)*(dc3.xest lt low)
-  let high = high + (dc4.xest - high)*(dc4.xest gt high)
-  let low = low + (dc4.xest - low)*(dc4.xest lt low)
-  let high = high + (dc5.xest - high)*(dc5.xest gt high)
-  let low = low + (dc5.xest - low)*(dc5.xest lt low)
+if levels = 5 & unsettled = 0
+  set first = $sweeps[1]
+  let high = {$first}.reading
+  let low = {$first}.reading
+  foreach sweep $sweeps
+    let high = high + ({$sweep}.reading - high)*({$sweep}.reading gt high)
+    let low = low + ({$sweep}.reading - low)*({$sweep}.reading lt low)
+  end
   let spread = high - low
   let worst = vecmax(spread)
   echo "shift_pitch = $&worst"
 else
-  echo "shift: a sweep stopped short, no figure"
+  echo "shift: $&levels of 5 staircases ran, $&unsettled point(s) unsettled, no figure"
 end
 .endc
 .end

@@ -1,5 +1,4 @@
 * startup.sp  power-up with bias, reference and spot present
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include photodiode.spice
 .include harness.spice

@@ -1,5 +1,4 @@
 * supply.sp  supply current at 10 uA, width 1.00, three spot positions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include photodiode.spice
 .include harness.spice
