@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo plots test signoff pending check clean
+.PHONY: all demo plots crossings test signoff pending check clean
 
 all: check
 
@@ -26,6 +26,19 @@ plots:
 	    "width 0.50=$(PEAKRUN)/typical_width_0.5/peak_sweep.txt" \
 	    "width 1.00=$(PEAKRUN)/typical_width_1.0/peak_sweep.txt" \
 	    "width 2.00=$(PEAKRUN)/typical_width_2.0/peak_sweep.txt"
+
+# each block's shortest bench at the crossings of the ranges, outside CI;
+# a missed row is recorded in the table, a bench that gives no figure is not
+CROSSINGS := slow_cold,fast_hot_1v62,slow_hot_1v62,fast_cold_1v98,slow_cold_rc_low,fast_hot_rc_high
+CROSSING_BENCHES := mean loop_conveyor loop_end loop_divider loop_reference loop_output startup function
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim signoff/crossings/spot.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        > build/crossings/$$bench.log 2>&1; \
+	    cp build/signoff/spot.sim.$$bench/spec/values.csv build/crossings/$$bench.csv || exit 1; \
+	done
+	$(TCLSH) scripts/crossings.tcl doc/crossings.rst build/crossings $(CROSSING_BENCHES)
 
 test:
 	$(TCLSH) tests/run.tcl
