@@ -142,3 +142,38 @@ stated.
        source. The ratio now holds within 0.7% from 0.15 to 7 uA at typical
        and the shift bench reads 0.046 pitch. Fast_hot still loses 4% at
        0.15 uA. The loop devices need isolated p-wells in layout.
+   * - sign-off run time
+     - Under the HSPICE compatibility mode that signoff sets for sky130,
+       ngspice runs a whole operating point from its initial junction
+       voltages at every point of a dc sweep, instead of starting Newton
+       from the last point. The whole front end does not converge from
+       there without gmin stepping, so each point cost about 5 s (7 points
+       in 38 s at typical, alone on the machine), one peak sweep 4 to 14
+       minutes, and the shift bench did not finish in signoff's 30 minutes.
+       A larger itl1 did not help (7 points in 51 s).
+     - The peak and shift benches step the spot through the same 49
+       positions as a transient staircase (benches/staircase.spice), 16 us
+       a position, and read each point 1 us before it moves on. A point that
+       still moves by more than 0.003 pitch over its last 3 us voids the
+       figure. The readings agree with the dc sweep within 1e-4 pitch at
+       typical (width 0.30, x = 1.50 to 3.00), one peak run takes about
+       20 s and the shift bench 85 s.
+   * - mean gain on slow_cold
+     - The mean bench gives the line pixel 7's copy less the mean, so its
+       gain reads the rectifier's output-to-diode ratio magnified by the
+       bright-to-mean current ratio (6.4). A plain 4/4 rectifier output at
+       the tap (Vsd near 0.5 V) against its diode (Vsd near 1.18 V) was
+       0.6% low on slow_cold, and the bench read 1.036.
+     - Diode and output are each a stack of the matched pfet_01v8 under a
+       pfet_01v8_lvt on the same gate. The mean bench reads 1.0013,
+       1.0027 and 0.9970 at typical, slow_cold and fast_hot.
+   * - loop bench operating points
+     - On slow_cold the loop_reference and loop_output benches reach the
+       operating point of the lopsided points (share 0.1) only through the
+       pseudo-transient that each bench asks for with optran, after gmin
+       and source stepping fail. The sign-off run noted it.
+     - Kept, because each point is counted only where every op amp holds
+       its inverting input within 10 mV of mid and the line ends within
+       5 mV of V_END, which is the intended state. The shift bench, now a
+       transient, no longer needs the fallback, and the supply bench's
+       operating point ends in true gmin stepping.
