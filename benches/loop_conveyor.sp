@@ -138,21 +138,8 @@ foreach light 1e-15 2e-15 5e-15 1e-14 2e-14 5e-14 1e-13 2e-13 5e-13 1e-12 2e-12 
     let gain_db = db(loopgain)
     let phase_deg = 180/pi*cph(loopgain)
 
-    * margin at every downward 0 dB crossing, phase interpolated
-    let last = length(gain_db) - 2
-    let next = last + 1
-    let g0 = gain_db[0,$&last]
-    let g1 = gain_db[1,$&next]
-    let p0 = phase_deg[0,$&last]
-    let p1 = phase_deg[1,$&next]
-    let f0 = real(frequency[0,$&last])
-    let falls = (g0 ge 0)*(g1 lt 0)
-    let frac = g0/(g0 - g1 + (1 - falls))
-    let margins = falls*(180 + p0 + frac*(p1 - p0)) + (1 - falls)*1000
-    let nfall = length(falls)*mean(falls)
+    source benches/phase_margin.ctl
     if nfall gt 0
-      let margin = vecmin(margins)
-      let fc = vecmax(falls*f0)
       echo "point $light A: $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
       let count = count + 1
       if margin lt worst

@@ -136,22 +136,9 @@ foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 7e-6
     let gain_db = db(loopgain)
     let phase_deg = 180/pi*cph(loopgain)
 
-    * margin at every downward 0 dB crossing, phase interpolated
-    let last = length(gain_db) - 2
-    let next = last + 1
-    let g0 = gain_db[0,$&last]
-    let g1 = gain_db[1,$&next]
-    let p0 = phase_deg[0,$&last]
-    let p1 = phase_deg[1,$&next]
-    let f0 = real(frequency[0,$&last])
-    let falls = (g0 ge 0)*(g1 lt 0)
-    let frac = g0/(g0 - g1 + (1 - falls))
-    let margins = falls*(180 + p0 + frac*(p1 - p0)) + (1 - falls)*1000
-    let nfall = length(falls)*mean(falls)
+    source benches/phase_margin.ctl
     let loop_db = gain_db[0]
     if nfall gt 0
-      let margin = vecmin(margins)
-      let fc = vecmax(falls*f0)
       echo "I_A $current A: $&loop_db dB at 1 Hz, $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
       let count = count + 1
       if margin lt worst

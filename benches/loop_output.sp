@@ -84,6 +84,7 @@ optran 1 1 1 100n 200u 0
 let worst = 1000
 let count = 0
 let points = 0
+let runs = 0
 foreach level 0.01 0.02 0.04 0.1 0.2 0.4 0.7 0.99
   alterparam share = $level
   reset
@@ -123,36 +124,38 @@ foreach level 0.01 0.02 0.04 0.1 0.2 0.4 0.7 0.99
       let gain_db = db(loopgain)
       let phase_deg = 180/pi*cph(loopgain)
 
-      * margin at every downward 0 dB crossing, phase interpolated
-      let last = length(gain_db) - 2
-      let next = last + 1
-      let g0 = gain_db[0,$&last]
-      let g1 = gain_db[1,$&next]
-      let p0 = phase_deg[0,$&last]
-      let p1 = phase_deg[1,$&next]
-      let f0 = real(frequency[0,$&last])
-      let falls = (g0 ge 0)*(g1 lt 0)
-      let frac = g0/(g0 - g1 + (1 - falls))
-      let margins = falls*(180 + p0 + frac*(p1 - p0)) + (1 - falls)*1000
-      let nfall = length(falls)*mean(falls)
-      let dc_db = gain_db[0]
-      if nfall gt 0
-        let margin = vecmin(margins)
-        let fc = vecmax(falls*f0)
-        echo "I_p $&nominal A, op amp $side: $&dc_db dB at 1 Hz, $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
-        let count = count + 1
-        if margin lt worst
-          let worst = margin
-        end
+      let ip = nominal
+      let amplifier = $side
+      if runs = 0
+        set kept = $curplot
       else
-        echo "I_p $&nominal A, op amp $side: no 0 dB crossing"
+        set kept = ( $kept $curplot )
       end
+      let runs = runs + 1
     end
   else
     let points = points + 2
     echo "I_p $&nominal A: operating point not found"
   end
-  destroy all
+end
+
+* Margins come last, because the routine leaves no circuit for reset to
+* reload: ngspice loads a sourced file as a circuit of its own.
+if runs gt 0
+  foreach plot $kept
+    setplot $plot
+    source benches/phase_margin.ctl
+    let dc_db = gain_db[0]
+    if nfall gt 0
+      echo "I_p $&ip A, op amp $&amplifier: $&dc_db dB at 1 Hz, $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
+      let count = count + 1
+      if margin lt worst
+        let worst = margin
+      end
+    else
+      echo "I_p $&ip A, op amp $&amplifier: no 0 dB crossing"
+    end
+  end
 end
 
 if count = points

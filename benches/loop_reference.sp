@@ -82,6 +82,7 @@ optran 1 1 1 100n 200u 0
 let worst = 1000
 let count = 0
 let points = 0
+let runs = 0
 foreach level 0.5 0.1
   foreach input 0.1e-6 0.2e-6 0.5e-6 1e-6 2e-6 3e-6 5e-6 7e-6
     let points = points + 1
@@ -121,33 +122,35 @@ foreach level 0.5 0.1
       let gain_db = db(loopgain)
       let phase_deg = 180/pi*cph(loopgain)
 
-      * margin at every downward 0 dB crossing, phase interpolated
-      let last = length(gain_db) - 2
-      let next = last + 1
-      let g0 = gain_db[0,$&last]
-      let g1 = gain_db[1,$&next]
-      let p0 = phase_deg[0,$&last]
-      let p1 = phase_deg[1,$&next]
-      let f0 = real(frequency[0,$&last])
-      let falls = (g0 ge 0)*(g1 lt 0)
-      let frac = g0/(g0 - g1 + (1 - falls))
-      let margins = falls*(180 + p0 + frac*(p1 - p0)) + (1 - falls)*1000
-      let nfall = length(falls)*mean(falls)
-      if nfall gt 0
-        let margin = vecmin(margins)
-        let fc = vecmax(falls*f0)
-        echo "sum $input A, share $level: $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
-        let count = count + 1
-        if margin lt worst
-          let worst = margin
-        end
+      let sum_a = $input
+      let share_b = $level
+      if runs = 0
+        set kept = $curplot
       else
-        echo "sum $input A, share $level: no 0 dB crossing"
+        set kept = ( $kept $curplot )
       end
+      let runs = runs + 1
     else
       echo "sum $input A, share $level: operating point not found"
     end
-    destroy all
+  end
+end
+
+* Margins come last, because the routine leaves no circuit for reset to
+* reload: ngspice loads a sourced file as a circuit of its own.
+if runs gt 0
+  foreach plot $kept
+    setplot $plot
+    source benches/phase_margin.ctl
+    if nfall gt 0
+      echo "sum $&sum_a A, share $&share_b: $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
+      let count = count + 1
+      if margin lt worst
+        let worst = margin
+      end
+    else
+      echo "sum $&sum_a A, share $&share_b: no 0 dB crossing"
+    end
   end
 end
 
