@@ -2,12 +2,16 @@
 # Makefile  elevon-spot demo, own tests and sign-off
 # ---------------------------------------------------------------------------
 
-SIGNOFF  ?= signoff
-NGSPICE  ?= ngspice
-TCLSH    ?= tclsh
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF    ?= signoff
+NGSPICE    ?= ngspice
+TCLSH      ?= tclsh
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo plots test signoff pending check clean
+.PHONY: all demo plots layout layout-plot test signoff pending check clean
 
 all: check
 
@@ -20,7 +24,7 @@ demo:
 # peak error against position at typical for the four widths, as committed
 # in doc/peak_error_typical.png
 WIDTHS := 0.30 0.50 1.00 2.00
-plots:
+plots: layout-plot
 	mkdir -p build/plots
 	for width in $(WIDTHS); do \
 	    sed -e "s/width=1.00/width=$$width/" \
@@ -34,8 +38,21 @@ plots:
 test:
 	$(TCLSH) tests/run.tcl
 
+# drawn core; Magic exits with 0 even when the script stops on an error,
+# so the GDS is removed first and must be there afterwards
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/spot_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s build/layout/spot_core.gds || { tail -20 build/layout/core.log; exit 1; }
+	@grep '^spot_core:' build/layout/core.log
+
+# picture of the drawn core, as committed in doc/core_layout.png
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/spot_core.gds doc/core_layout.png
+
 # every configuration, whole; a FAIL verdict stops make
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -45,7 +62,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test layout signoff pending
 
 clean:
 	rm -rf build

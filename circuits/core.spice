@@ -26,21 +26,4 @@ xrect15 diff15 tap15 vdd vss spot_rectifier
 
 xline end_a tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 end_b vss spot_line
 
-* wire loads
-cdiff0  diff0 vss 3f
-cdiff1  diff1 vss 3f
-cdiff2  diff2 vss 3f
-cdiff3  diff3 vss 3f
-cdiff4  diff4 vss 3f
-cdiff5  diff5 vss 3f
-cdiff6  diff6 vss 3f
-cdiff7  diff7 vss 3f
-cdiff8  diff8 vss 3f
-cdiff9  diff9 vss 3f
-cdiff10 diff10 vss 3f
-cdiff11 diff11 vss 3f
-cdiff12 diff12 vss 3f
-cdiff13 diff13 vss 3f
-cdiff14 diff14 vss 3f
-cdiff15 diff15 vss 3f
 .ends spot_core

@@ -42,6 +42,4 @@ xmo13 diff13 mean vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xmo14 diff14 mean vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo15 diff15 mean vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cmean mean vss 12f
 .ends spot_subtractor
