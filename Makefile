@@ -2,24 +2,28 @@
 # Makefile  elevon-spot demo, own tests and sign-off
 # ---------------------------------------------------------------------------
 
-SIGNOFF  ?= signoff
-TCLSH    ?= tclsh
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF    ?= signoff
+TCLSH      ?= tclsh
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo plots crossings test signoff pending check clean
+.PHONY: all demo plots crossings layout layout-plot test signoff pending check clean
 
 all: check
 
 # whole front end at typical, width 1.00, through signoff for the kit. A
 # missed row does not stop these targets; a missing sweep file does.
 PEAKRUN := build/signoff/spot.sim.peak/spec/peak
-demo:
+demo: layout
 	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=1.00 --samples 0
 	$(TCLSH) scripts/table.tcl $(PEAKRUN)/typical_width_1.0/peak_sweep.txt
 
 # peak error against position at typical for the four widths, as committed
 # in doc/peak_error_typical.png
-plots:
+plots: layout-plot
 	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=0.30,0.50,1.00,2.00 --samples 0
 	$(TCLSH) scripts/plot.tcl doc/peak_error_typical.png \
 	    "width 0.30=$(PEAKRUN)/typical_width_0.3/peak_sweep.txt" \
@@ -31,7 +35,7 @@ plots:
 # a missed row is recorded in the table, a bench that gives no figure is not
 CROSSINGS := slow_cold,fast_hot_1v62,slow_hot_1v62,fast_cold_1v98,slow_cold_rc_low,fast_hot_rc_high
 CROSSING_BENCHES := mean loop_conveyor loop_end loop_divider loop_reference loop_output startup function
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim signoff/crossings/spot.toml $$bench --corner $(CROSSINGS) --samples 0 \
@@ -43,8 +47,21 @@ crossings:
 test:
 	$(TCLSH) tests/run.tcl
 
+# drawn core; Magic exits with 0 even when the script stops on an error,
+# so the GDS is removed first and must be there afterwards
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/spot_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s build/layout/spot_core.gds || { tail -20 build/layout/core.log; exit 1; }
+	@grep '^spot_core:' build/layout/core.log
+
+# picture of the drawn core, as committed in doc/core_layout.png
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/spot_core.gds doc/core_layout.png
+
 # every configuration, whole; a FAIL verdict stops make
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -54,7 +71,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test layout signoff pending
 
 clean:
 	rm -rf build

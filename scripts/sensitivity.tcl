@@ -6,7 +6,7 @@
 # tclsh scripts/sensitivity.tcl OUT.txt PATCH [PATCH ...]
 #
 # Each PATCH adds a 1 mV source somewhere in the circuit. It is applied to a
-# copy of circuits/, benches/ and signoff/ under build/sensitivity/NAME,
+# copy of circuits/, benches/, signoff/ and the built layout under build/sensitivity/NAME,
 # never to the project, and the peak bench is run there at typical, width
 # 0.50, 1 uA, as it is for the nominal copy. The largest and the mean
 # change of the reading over x = 1.50 to 13.50 are written per patch, in
@@ -33,6 +33,10 @@ proc make_copy {name} {
     foreach folder {circuits benches signoff} {
         file copy [file join $root $folder] [file join $copy $folder]
     }
+
+    # the drawn core, which spot.toml simulates from its GDS
+    file mkdir [file join $copy build]
+    file copy [file join $root build layout] [file join $copy build layout]
     return $copy
 }
 
