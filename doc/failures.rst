@@ -177,3 +177,20 @@ stated.
        5 mV of V_END, which is the intended state. The shift bench, now a
        transient, no longer needs the fallback, and the supply bench's
        operating point ends in true gmin stepping.
+   * - core LVS
+     - The core's schematic carried the estimated wire loads (the cdiff
+       and cmean capacitors), which LVS refuses as ideal elements.
+     - They are removed from circuits/core.spice and
+       circuits/subtractor.spice, since extraction now gives the core's
+       wiring capacitance (819.5 fF in all).
+   * - core DRC
+     - The first drawn core failed LU.3 in the middle of the array, where
+       p-diffusion lay more than 15 um from an n-tap.
+     - An n-tap row runs between the subtractor and the lower cascodes.
+   * - circuit fault after drawing
+     - The planted fault swapped two line taps in circuits/core.spice. Once
+       the core was simulated from its extraction the edit changed nothing,
+       and the function bench read 0.030 pitch with it applied.
+     - The fault now swaps the difference outputs of conveyors 1 and 2 in
+       circuits/front.spice, which stays schematic. The function bench at
+       typical reads 0.177 pitch with it.
