@@ -127,7 +127,11 @@ defined in signoff/crossings/spot.toml.
 
 The table below gives each row's figure at every crossing, the bench that
 made it, the view that was simulated and the status that signoff printed
-over the six corners.
+over the six corners. The drawn core is simulated from its extraction in
+every run. The view reads \"configured\" where every block of the bench came
+from its configured netlist (the mean bench, which holds the core alone),
+and \"schematic\" where the other blocks were simulated from their
+schematics.
 
 .. list-table::
    :header-rows: 1
