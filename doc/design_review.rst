@@ -145,7 +145,91 @@ the shortest run that shows it.
        spot_bias makes neither.
      - function, peak, loop_divider
 
-3 Not reached by the review
+3 Review of the first cut
+=========================
+
+The first cut was read block by block, its sign-off run repeated on a clean
+clone, and the reading's change for a 1 mV offset measured at typical
+(width 0.50, 1 uA) in copies of the circuit. The cases below came out of
+it. Figures come from the schematic, with the core extracted where the
+covering run is a sign-off run after the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - 1 mV between the two line-end references moves the reading 0.131
+       pitch at every x. The end amplifiers' 8/2 NMOS pairs and 2/4 lvt
+       PMOS loads give about 2.7 mV sigma between the ends, about 0.35
+       pitch sigma, most of the mismatch figure.
+     - blocks mismatch
+     - Open. The amplifiers are being resized to a 0.2 mV sigma between
+       the ends; nothing is merged yet.
+     - mismatch (1.11 pitch, pending)
+   * - 15
+     - The op amps' 16/1 lvt PMOS pairs give about 2 mV sigma each, and
+       each mV costs up to 0.028 to 0.030 pitch.
+     - blocks mismatch
+     - Open, with row 14.
+     - scripts/sensitivity.tcl with the op amp patches (0.0280, 0.0299,
+       0.0299 pitch per mV)
+   * - 16
+     - The divider loop devices are 90 and 180 um^2 at L = 0.18. Each mV in
+       the loop costs 0.10 pitch at mid-array, and larger devices slow the
+       input node at the smaller end current.
+     - blocks mismatch, settling
+     - Tried at 200 um^2 with k = 2 and a 200 kohm line: settling met
+       (4.93 us) but peak_centre_200 missed at fast_hot (0.152), and the
+       loop offset stayed near 0.8 mV sigma. Not merged.
+     - settling, offset_divider (unmerged), doc/failures.rst
+   * - 17
+     - Every point of a whole-circuit dc sweep restarted with gmin stepping
+       under signoff, so one peak run took 8 to 14 minutes and CI ran 70
+       minutes without finishing the shift bench.
+     - blocks landing
+     - ngspice's HSPICE mode solves each dc point from scratch. The peak
+       and shift benches are transient staircases through the same 49
+       positions and agree with the dc sweep within 1e-4 pitch.
+     - CI wall time and CPU minutes in the closing note
+   * - 18
+     - The shift, supply, loop_reference and loop_output benches reached
+       operating points through ngspice's transient fallback.
+     - may hide a wrong state
+     - The shift bench no longer needs it and supply ends in true gmin
+       stepping. The two loop benches keep their pseudo-transient on
+       slow_cold, and count a point only where every op amp holds its
+       input within 10 mV of mid.
+     - loop_reference and loop_output logs
+   * - 19
+     - The benches named the kit by an absolute path, so `make demo` failed
+       where PDK_ROOT lies elsewhere.
+     - costs users
+     - The benches carry no model line, and `make demo` and `make plots`
+       run through `signoff sim`, which takes the kit from PDK_ROOT.
+     - make demo on a clean clone
+   * - 20
+     - The plot was PNG encoded by hand, without axis titles, units or a
+       legend.
+     - costs users
+     - scripts/plot.tcl drives gnuplot (gnuplot-nox, installed by .ci/run)
+       with labelled axes and a legend.
+     - make plots
+   * - 21
+     - On slow_cold the reading hardly moves for 1.5 to 2 us after each
+       step while the newly lit pixels turn on, and on steps toward the
+       array ends it ends in a tail that halves every microsecond.
+     - blocks settling
+     - The k = 2 divider cut the tail's time constant to about 0.8 us and
+       settled in 4.93 us, with the turn-on unchanged; not merged (row 16).
+     - settling (6.65 us, pending)
+
+4 Not reached by the review
 ===========================
 
 The review did not reach the op amp input range and stability with the

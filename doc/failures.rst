@@ -194,3 +194,27 @@ stated.
      - The fault now swaps the difference outputs of conveyors 1 and 2 in
        circuits/front.spice, which stays schematic. The function bench at
        typical reads 0.177 pitch with it.
+   * - settling and divider area (not in the product)
+     - A divider of two 555/0.18 units per loop device (about 200 um^2
+       each) with the pixel copies at k = 2, a 200 kohm line and an lvt
+       diode that clamps the input well at 105 C settled in 4.93 us on
+       slow_cold and read 0.143, 0.118 and 0.204 pitch at width 0.30.
+       It read 0.152 pitch from x = 2.00 to 13.00 at width 2.00 on
+       fast_hot, which misses peak_centre_200, and 0.288 over the inner 12
+       pixels there. Its loop offset was 0.79 mV sigma in 30 samples of
+       the offset_divider bench against 0.87 mV for the first cut, because
+       nfet_01v8 at L = 0.18 matches about 1.5 times worse than
+       3.4 mV um/sqrt(WL).
+     - Kept on its own branch, unmerged, until the fast_hot error at width
+       2.00 is found. Settling stays pending with the first cut's 6.65 us.
+   * - peak_error_200, three attempts
+     - The specified algorithm alone errs 0.192 pitch at x = 1.50 and
+       13.50 at width 2.00 (elevon-spot architecture, section 3.1), so no
+       circuit meets 0.15 there. Attempt 1 (the first cut with the
+       level-compensated divider, schematic) read 0.218, 0.179 and 0.229
+       pitch at typical, slow_cold and fast_hot. Attempt 2 (keep-alive and
+       clamp added, schematic) read 0.216, 0.212 and 0.250. Attempt 3
+       (stacked rectifier, core drawn and extracted) read 0.216, 0.212 and
+       0.250 in the sign-off run of 2026-12-23 on a clean clone.
+     - None: the row stays pending as out of reach, with its best figure.
+       From x = 2.00 to 13.00 the project's own row peak_centre_200 holds.

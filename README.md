@@ -37,57 +37,65 @@ branch.
 ## 2 Results
 
 The figures below come from `signoff run signoff/spot.toml` on a clean
-clone on 2026-12-22, on the schematic (with junction areas and estimated
-wire loads). No layout is extracted yet and the model is not built. A dash
-marks a corner that the row does not name.
+clone on 2026-12-23, run by .ci/run with an empty HOME. The core (subtractor, rectifiers and line) is simulated from its
+extracted layout, with capacitance, in every row; the other blocks are
+simulated from their schematics with junction areas and estimated wire
+loads. The model is not built. A dash marks a corner that the row does not
+name.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| peak_error_030 (pitch) | ≤ 0.15 | 0.137 | 0.149 | 0.240 | pending, fast_hot |
-| peak_error_050 (pitch) | ≤ 0.15 | 0.079 | 0.084 | 0.144 | met |
-| peak_error_100 (pitch) | ≤ 0.15 | 0.033 | 0.031 | 0.079 | met |
-| peak_error_200 (pitch) | ≤ 0.15 | 0.216 | 0.212 | 0.250 | pending, algorithm alone 0.192 |
-| peak_centre_200, x = 2.00 to 13.00 (pitch) | ≤ 0.15 | 0.079 | 0.075 | 0.110 | met |
-| shift (pitch) | ≤ 0.05 | 0.046 | - | - | met |
-| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.890 | - | - | pending |
-| settling (us) | ≤ 5 | - | 6.63 | - | pending |
+| peak_error_030 (pitch) | ≤ 0.15 | 0.138 | 0.149 | 0.241 | pending, fast_hot |
+| peak_error_050 (pitch) | ≤ 0.15 | 0.079 | 0.084 | 0.145 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.033 | 0.031 | 0.080 | met |
+| peak_error_200 (pitch) | ≤ 0.15 | 0.216 | 0.212 | 0.250 | pending, out of reach (algorithm alone 0.192) |
+| peak_centre_200, x = 2.00 to 13.00 (pitch) | ≤ 0.15 | 0.079 | 0.075 | 0.111 | met |
+| shift (pitch) | ≤ 0.05 | 0.047 | - | - | met |
+| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 1.075 | - | - | pending |
+| settling (us) | ≤ 5 | - | 6.71 | - | pending |
 | supply_current (uA) | ≤ 400 | 149.6 | - | - | met |
-| function_typical (pitch) | ≤ 0.15 | 0.029 | - | - | met |
-| function (pitch) | ≤ 0.15 | 0.029 | 0.027 | 0.074 | met |
-| mean_gain | 0.97 to 1.03 | 1.018 | 1.036 | 1.001 | pending, slow_cold |
+| function_typical (pitch) | ≤ 0.15 | 0.030 | - | - | met |
+| function (pitch) | ≤ 0.15 | 0.030 | 0.028 | 0.077 | met |
+| mean_gain, core alone | 0.97 to 1.03 | 1.001 | 1.003 | 0.997 | met |
 | stability_conveyor (deg) | ≥ 45 | 75.5 | 82.5 | 69.3 | met |
 | stability_end (deg) | ≥ 45 | 86.0 | 88.8 | 73.5 | met |
 | line-end amplifier gain, least (dB) | ≥ 66 by design | 80.7 | 78.1 | 79.7 | met |
 | stability_divider (deg) | ≥ 45 | 71.2 | 72.0 | 72.1 | met |
 | stability_reference (deg) | ≥ 45 | 59.0 | 55.5 | 62.0 | met |
 | stability_output (deg) | ≥ 45 | 61.7 | 64.7 | 57.1 | met |
-| startup (us) | ≤ 20 | 12.2 | 16.2 | 12.6 | met |
+| startup (us) | ≤ 20 | 12.5 | 16.7 | 12.9 | met |
 | model_agreement (pitch) | ≤ 0.03 | - | - | - | pending, no model yet |
 | model_stretch (pitch, stretch) | ≤ 0.05 | - | - | - | not measured, no model yet |
 
+signoff/core.toml signs the drawn core off on its own: DRC and LVS pass,
+and the mean gain on the extracted core is the one in the table.
 The mean_gain and peak_centre_200 rows are the project's own. They catch a
 dead or halved mean path, which the specification's rows at widths 0.30 to
-1.00 would pass. The planted fault (two line taps swapped) fails
-function_typical as intended. Every open item, with its reason, is in
-signoff/pending.
+1.00 would pass. The planted circuit fault (the difference outputs of
+conveyors 1 and 2 swapped in the front wiring) fails function_typical, and
+the planted layout fault (the mean bus cut one column short) fails LVS.
+Every open item, with its reason, is in signoff/pending. The mismatch
+budget is in doc/mismatch.rst, and the runs at the crossings of the
+specification's ranges, all met on the first-cut circuit, in
+doc/crossings.rst.
 
 The plot below shows the reading error against spot position at typical
-for widths 0.30 (blue), 0.50 (red), 1.00 (green) and 2.00 (purple), in
-pitches, from the schematic. It is made by `make plots`.
+for the four widths, core extracted, made by `make plots`.
 
 ![peak error at typical](doc/peak_error_typical.png)
 
 ## 3 Blocks
 
 Each block is one subcircuit in its own file under circuits/. The table
-below lists the leaf cells that sign-off simulates, and spot_core and
-spot_front hold wiring only.
+below lists the blocks. spot_core (the subtractor, the 16 rectifiers and
+the line) is drawn in Magic from layout/core.tcl and simulated from its
+extraction in every sign-off run; spot_front holds wiring only.
 
 | Cell | Function |
 |---|---|
 | spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 1/4 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
 | spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node |
-| spot_rectifier | PMOS diode on the difference node and its unit output into a line tap |
+| spot_rectifier | PMOS diode on the difference node and its unit output into a line tap, each a pfet_01v8 under an lvt device on the same gate so that the output copies the diode at every tap voltage |
 | spot_line | res_high_po line, 12.5 kohm half segments at the ends and 15 x 25 kohm between taps, 400 kohm in all |
 | spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more |
 | spot_divider | nfet_01v8 translinear divider, cascoded diode inputs and a double-width output pair, each pair in its own p-well, floor of 18 kohm at 10 uA plus the input sum |
@@ -104,6 +112,15 @@ is made from an nfet diode and 225 kohm at 2 uA. Each conveyor carries a
 keep-alive current and clamps its difference node, so that a dark pixel
 turns on within the settling time at -40 C.
 
+The drawn core (below, 102.6 x 153.4 um) holds the subtractor's 32 units in
+two rows in common-centroid order with a dummy at each row end, the 16
+rectifiers with their diodes alternating between two rows, and the 17 line
+strips in tap order with a dummy strip at each side, inside an n-tap ring
+and a substrate ring. Its own configuration, signoff/core.toml, passes DRC,
+LVS and the mean-gain row at the three corners on the extracted netlist.
+
+![drawn core](doc/core_layout.png)
+
 ## 4 Pins
 
 The IP has the pins below.
@@ -118,15 +135,26 @@ The IP has the pins below.
 
 ## 5 Use
 
-Two commands set the project up and check it:
+The commands below build and check the project.
 
 ```
-make demo     # whole front end at the typical corner, transfer and error table for width 1.00
-make check    # own tests, then signoff run on every configuration, then signoff/pending
+make check        # own tests, the drawn core, signoff run on every configuration, signoff/pending
+make demo         # whole front end at typical through signoff sim, transfer and error table at width 1.00
+make plots        # doc/peak_error_typical.png and doc/core_layout.png
+make crossings    # each block's shortest bench at the range crossings, into doc/crossings.rst
+make layout       # build/layout/spot_core.gds from layout/core.tcl
 ```
+
+Every bench runs through `signoff sim`, which takes the kit from
+`$PDK_ROOT`; the decks carry no model line of their own. The peak and
+shift benches step the spot through their 49 positions as a transient
+staircase, because under signoff's HSPICE compatibility mode ngspice solves
+every point of a dc sweep from scratch. `tclsh scripts/sensitivity.tcl OUT
+PATCH...` applies patches from scripts/sensitivity/ to a copy and gives the
+reading's change per mV of a planted offset.
 
 The project needs `signoff`, the sign-off tool of this workplace, with
-ngspice 45, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. The last line of
+ngspice 45, Magic, Tcl 8.6, gnuplot and the sky130A kit under `$PDK_ROOT`. The last line of
 `signoff run` is its verdict. Only a last line of `SIGNOFF PASS` is signed
 off. A `SIGNOFF OPEN` verdict means that every failing item is on the list in
 `signoff/pending`, which `make check` prints. Every tool named in the
@@ -140,9 +168,12 @@ The files are laid out as below.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and spot_core and spot_front as wiring |
-| benches/ | ngspice testbenches, the bench photodiode and the pin harness |
-| signoff/ | sign-off configuration, the locked limits copy and the pending list |
+| benches/ | ngspice testbenches, the bench photodiode, the pin harness, the position staircase and the phase-margin routine that every loop bench sources |
+| layout/ | core.tcl, the Magic script that draws spot_core, and plot.py, its picture |
+| signoff/ | spot.toml and core.toml, the locked limits copy, the pending list, and crossings/spot.toml with the crossing corners (outside CI) |
 | scripts/table.tcl | the transfer and error table that `make demo` prints |
-| scripts/plot.tcl | the error plot in doc/, made by `make plots` |
-| tests/ | own tests, their cases and the planted fault |
-| doc/ | design review findings, design failures and the error plot |
+| scripts/plot.tcl | the error plot in doc/, drawn by gnuplot |
+| scripts/crossings.tcl | doc/crossings.rst from the runs of `make crossings` |
+| scripts/sensitivity.tcl | reading change per mV of an offset planted by a patch in a copy |
+| tests/ | own tests, their cases and the planted circuit and layout faults |
+| doc/ | design review findings, design failures, the mismatch budget, the crossings table and the plots |
