@@ -218,3 +218,53 @@ stated.
        0.250 in the sign-off run of 2026-12-23 on a clean clone.
      - None: the row stays pending as out of reach, with its best figure.
        From x = 2.00 to 13.00 the project's own row peak_centre_200 holds.
+   * - line-end reference
+     - Holding end A to end B with one matched amplifier takes the line's
+       conductance out of end B's loop within A's bandwidth, so B's node is
+       only its common-gate transconductance and capacitance. With the
+       first-cut amplifiers wired so, loop_end (broken at either end) gave
+       33 deg at 16 nA on end B at typical; with a 1000 um^2 pair in A it
+       gave -66 to -12 deg.
+     - Each end is still held to V_END by its own amplifier.
+   * - line-end capacitance
+     - The line ends are charged only by the tap currents at power-up. An
+       extra 2.5 pF at each end (the gate of a 1000 um^2 pair) took the
+       start-up bench to 33.1, 28.6 and 21.1 us (slow_cold, typical,
+       fast_hot) and loop_end to 36 deg near 100 nA; 0.5 pF alone took
+       slow_cold to 20.6 us. A four times larger Miller capacitor for the
+       2.5 pF case took settling from 6.65 to 8.03 us.
+     - The end pair is 96 um^2 per device and the loads, on internal nodes,
+       carry the rest of the matching through 150 kohm source resistors.
+   * - line-end offset trim
+     - A slow integrator with 2000 um^2 inputs behind 1 Mohm, comparing end A
+       with end B and trimming end A's amplifier, gave 0.107 mV sigma over
+       200 samples and loop_end margins of 74 deg or more. At power-up its
+       inputs drew their charge from the line ends, it integrated the ends'
+       start-up difference to the end of its range, and recovered with a
+       25 us time constant, so the start-up bench gave no figure within
+       35 us. A dead-band pull-up into each end cut start-up with 2.5 pF
+       per end from 28.6 to 20.5 us at typical, still above 20 us.
+     - Not used.
+   * - line-end nulling resistor
+     - With the larger end pair the line-end pole fell, and the 50 kohm
+       nulling resistor left 34 deg on fast_hot. At 150 kohm the loop
+       crossed again near 9 MHz at 2 to 7 uA on slow_cold with negative
+       margin.
+     - 100 kohm, least margin 57 deg (fast_hot).
+   * - op amp offset
+     - The op amp inputs at 0.5 V need a pfet_01v8_lvt pair (10.9 mV um).
+       3000 um^2 pairs with resistor-degenerated loads gave 0.31 mV sigma,
+       but a degenerated copy of the load as driver cannot pull the output
+       to 25 mV, an undegenerated driver left up to 0.9 mV of systematic
+       offset on fast_hot, and long undegenerated loads with their driver
+       copy needed a 0.7 MHz amplifier, with which loop_reference fell to
+       3 deg at typical.
+     - 512 um^2 pair and 64 um^2 loads with the driver a copy of the load,
+       and 0.25 pF from output to inverting input: 0.94 mV sigma.
+   * - loop phase wrap
+     - With 0.1 pF from output to inverting input, the output loop's
+       phase at the outermost points of loop_output started a full turn
+       away, and pm_deg read 62.4 deg at typical against a least margin of
+       55.4 deg at those points once folded back.
+     - With 0.25 pF no point wraps. The shared margin routine should fold
+       each margin into -180 to 180 deg.
