@@ -11,7 +11,10 @@
 * load it as a circuit, so the last command removes that empty circuit and
 * the bench's own circuit is current again.
 
-* margin at every downward 0 dB crossing, phase interpolated
+* margin at every downward 0 dB crossing, phase interpolated. cph gives
+* a continuous phase, which can start a whole turn away at the lightest
+* points, so each margin is folded into -180 to 180 deg before the least
+* is taken.
 let last = length(gain_db) - 2
 let next = last + 1
 let g0 = gain_db[0,$&last]
@@ -21,7 +24,9 @@ let p1 = phase_deg[1,$&next]
 let f0 = real(frequency[0,$&last])
 let falls = (g0 ge 0)*(g1 lt 0)
 let frac = g0/(g0 - g1 + (1 - falls))
-let margins = falls*(180 + p0 + frac*(p1 - p0)) + (1 - falls)*1000
+let raw = 180 + p0 + frac*(p1 - p0)
+let folded = raw - 360*floor((raw + 180)/360)
+let margins = falls*folded + (1 - falls)*1000
 let nfall = length(falls)*mean(falls)
 let margin = vecmin(margins)
 let fc = vecmax(falls*f0)

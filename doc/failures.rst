@@ -266,5 +266,5 @@ stated.
        phase at the outermost points of loop_output started a full turn
        away, and pm_deg read 62.4 deg at typical against a least margin of
        55.4 deg at those points once folded back.
-     - With 0.25 pF no point wraps. The shared margin routine should fold
-       each margin into -180 to 180 deg.
+     - With 0.25 pF no point wraps, and the shared margin routine now
+       folds each margin into -180 to 180 deg before taking the least.
