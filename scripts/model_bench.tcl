@@ -1,0 +1,402 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# model_bench.tcl  block runs, model fit and agreement at one corner
+# ---------------------------------------------------------------------------
+
+set root [pwd]
+source [file join $root scripts model_fit.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+}
+set dir     $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set corner  $env(SIGNOFF_CORNER)
+set vdd     $env(SIGNOFF_VDD)
+set temp    $env(SIGNOFF_TEMP)
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+# The decks run under the same ngspice settings as the plain benches, so
+# that the transistor sweep here equals the peak bench's at width 1.00.
+set handle [open [file join $dir .spiceinit] w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $handle
+
+proc run_deck {name text} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$code} { fail "$name: ngspice stopped: $message (see $dir/$name.log)" }
+}
+
+# Reads a wrdata file of `count` time and value pairs and returns its rows
+# as {time value1 value2 ...}, checking that the run reached `stop`.
+proc read_run {name count stop} {
+    global dir
+    set path [file join $dir $name.txt]
+    if {[catch {fit::read_table $path [expr {2*$count}]} first]} { fail "$name: $first" }
+    set rows {}
+    foreach row $first {
+        set kept [list [lindex $row 0]]
+        foreach {time value} $row { lappend kept $value }
+        lappend rows $kept
+    }
+    if {[lindex $rows end 0] < $stop - 1e-9} { fail "$name: the transient stopped at [lindex $rows end 0] s" }
+    return $rows
+}
+
+# piecewise-linear staircase, one value a dwell, 0.2 us ramps
+proc staircase {values dwells} {
+    set points [list 0 [lindex $values 0]]
+    set time 0.0
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] dwell [lrange $dwells 0 end-1] {
+        set time [expr {$time + $dwell}]
+        lappend points [format %.9g $time] $previous [format %.9g [expr {$time + 0.2e-6}]] $value
+        set previous $value
+    }
+    set text "pwl("
+    set count 0
+    foreach {time value} $points {
+        if {$count > 0 && $count % 4 == 0} { append text "\n+ " }
+        append text "$time $value "
+        incr count
+    }
+    return "[string trimright $text])"
+}
+
+proc read_times {dwells} {
+    set times {}
+    set end 0.0
+    foreach dwell $dwells {
+        set end [expr {$end + $dwell}]
+        lappend times [expr {$end - 1e-6}] [expr {$end - 4e-6}]
+    }
+    return $times
+}
+
+proc total {values} { tcl::mathop::+ {*}$values }
+
+# ---------------------------------------------------------------------------
+# Spot profiles
+# ---------------------------------------------------------------------------
+
+# Abramowitz and Stegun 7.1.26, as in the bench photodiode
+proc erf {u} {
+    set a [expr {abs($u)}]
+    set t [expr {1.0/(1.0 + 0.3275911*$a)}]
+    set poly [expr {$t*(0.254829592 + $t*(-0.284496736 + $t*(1.421413741 + $t*(-1.453152027 + $t*1.061405429))))}]
+    set value [expr {1.0 - $poly*exp(-$a*$a)}]
+    return [expr {$u < 0 ? -$value : $value}]
+}
+
+proc spot {position width level} {
+    set scale [expr {$width*sqrt(2.0)}]
+    set norm [expr {2.0*[erf [expr {0.5/$scale}]]}]
+    set currents {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend currents [expr {$level*([erf [expr {($k + 0.5 - $position)/$scale}]] - [erf [expr {($k - 0.5 - $position)/$scale}]])/$norm}]
+    }
+    return $currents
+}
+
+proc flat {level} { lrepeat 16 $level }
+
+# ---------------------------------------------------------------------------
+# Run 1: conveyors, core, line ends and divider inputs
+# ---------------------------------------------------------------------------
+
+set patterns {}
+
+# each pixel alone
+for {set k 0} {$k < 16} {incr k} {
+    set pattern [flat 0.0]
+    lset pattern $k 1e-6
+    lappend patterns $pattern
+}
+
+# pixel 7 through the mean of the others
+foreach level {0.02e-6 0.05e-6 0.2e-6 0.4e-6 0.7e-6} {
+    set pattern [flat 0.1e-6]
+    lset pattern 7 $level
+    lappend patterns $pattern
+}
+
+# 15 of 16 lit equally, where the lit taps carry 1/16 of their copies
+foreach level {0.1e-6 0.5e-6 2e-6} dark {0 15 7} {
+    set pattern [flat $level]
+    lset pattern $dark 0.0
+    lappend patterns $pattern
+}
+
+# Flat arrays. Below 0.1 uA every rectifier sits at its knee and the end
+# currents still creep after 80 us, so the dimmest flat level is 0.1 uA.
+foreach level {0.1e-6 0.5e-6 5e-6} { lappend patterns [flat $level] }
+
+# spots
+foreach {position width level} {
+    7.30 1.00 1e-6    7.30 1.00 0.1e-6  7.30 1.00 20e-6   1.60 1.00 1e-6
+    13.40 1.00 1e-6   4.60 0.30 1e-6    9.25 0.50 1e-6    3.00 2.00 1e-6
+    11.20 2.00 1e-6   6.80 2.00 10e-6
+} {
+    lappend patterns [spot $position $width $level]
+}
+
+# dim patterns turn their rectifiers on slowly
+set front_dwells [lmap pattern $patterns {
+    expr {[tcl::mathfunc::max {*}$pattern] <= 0.2e-6 ? 80e-6 : 40e-6}
+}]
+set front_stop [total $front_dwells]
+
+set sources ""
+for {set k 0} {$k < 16} {incr k} {
+    set values [lmap pattern $patterns {lindex $pattern $k}]
+    append sources "ipd$k pd$k vss [staircase $values $front_dwells]\n"
+}
+
+set vectors {}
+for {set k 0} {$k < 16} {incr k} { lappend vectors "i(vdiff$k)" }
+for {set k 0} {$k < 16} {incr k} { lappend vectors "i(vmean$k)" }
+for {set k 0} {$k < 16} {incr k} { lappend vectors "v(pd$k)" }
+lappend vectors i(vend_a) i(vend_b)
+
+run_deck front "* model block run: conveyors, core, line ends, divider inputs
+.include $header
+.include $netlist
+.include $root/benches/model/front_half.spice
+$sources
+.control
+save [join $vectors]
+tran 0.2u $front_stop 0 0.5u
+wrdata front.txt [join $vectors]
+.endc
+.end"
+
+set rows [read_run front [llength $vectors] $front_stop]
+set conveyor_rows {}
+set front_patterns {}
+foreach pattern $patterns {late early} [read_times $front_dwells] {
+    set now [fit::sample $rows $late]
+    set before [fit::sample $rows $early]
+    set copies [lmap value [lrange $now 0 15] {expr {-$value}}]
+    set means [lmap value [lrange $now 16 31] {expr {-$value}}]
+    set cathodes [lrange $now 32 47]
+    lassign [lrange $now 48 49] end_a end_b
+    set i_a $end_a
+    set i_b $end_b
+    foreach current $pattern copy $copies mean $means cathode $cathodes {
+        lappend conveyor_rows [list $current $cathode $copy $mean]
+    }
+    lappend front_patterns [list $copies [total $means] $i_a $i_b]
+    set moved 0.0
+    foreach a [lrange $now 48 49] b [lrange $before 48 49] {
+        set moved [expr {$moved + abs($a - $b)}]
+    }
+    if {$moved > 2e-3*($i_a + $i_b) + 100e-12} { fail "front: the end currents of pattern [llength $front_patterns] still moved by [format %.3g $moved] A in the last 3 us of its dwell" }
+}
+
+# ---------------------------------------------------------------------------
+# Run 2: divider, op amps and scale over ratio and sum
+# ---------------------------------------------------------------------------
+
+set points {}
+foreach sum {0.05e-6 0.15e-6 0.4e-6 1e-6 3e-6 10e-6} {
+    set shares {0.03 0.1 0.25 0.5 0.75 0.9 0.97}
+    if {$sum < 0.1e-6} { set shares {0.25 0.5 0.75} }
+    if {$sum >= 0.1e-6 && $sum < 0.4e-6} { set shares {0.1 0.25 0.5 0.75 0.9} }
+    foreach share $shares {
+        lappend points [list [expr {$sum*(1 - $share)}] [expr {$sum*$share}]]
+    }
+}
+set back_dwells [lmap point $points {
+    expr {min([lindex $point 0], [lindex $point 1]) < 40e-9 ? 60e-6 : 20e-6}
+}]
+set back_stop [total $back_dwells]
+
+set vectors {v(vout) v(vref)}
+run_deck back "* model block run: divider, op amps and scale
+.include $header
+.include $netlist
+.include $root/benches/model/back_half.spice
+iend_a vdd in_a [staircase [lmap point $points {lindex $point 0}] $back_dwells]
+iend_b vdd in_b [staircase [lmap point $points {lindex $point 1}] $back_dwells]
+.control
+save [join $vectors]
+tran 0.2u $back_stop 0 0.5u
+wrdata back.txt [join $vectors]
+.endc
+.end"
+
+set rows [read_run back 2 $back_stop]
+set divider_points {}
+foreach point $points {late early} [read_times $back_dwells] {
+    lassign [fit::sample $rows $late] vout vref
+    lassign [fit::sample $rows $early] vout_before vref_before
+    set ratio [expr {$vout/$vref}]
+    if {abs($ratio - $vout_before/$vref_before) > 2e-4} { fail "back: the ratio still moved at $point" }
+    lappend divider_points [list {*}$point $ratio]
+}
+
+# ---------------------------------------------------------------------------
+# Run 3: steps of the end currents at two sums
+# ---------------------------------------------------------------------------
+
+# The first level of each sum only settles; the two steps after it are timed.
+set steps {}
+set timed {}
+foreach sum {0.15e-6 1.5e-6} {
+    foreach share {0.25 0.75 0.25} flag {0 1 1} {
+        lappend steps [list [expr {$sum*(1 - $share)}] [expr {$sum*$share}]]
+        lappend timed $flag
+    }
+}
+set step_dwells [lrepeat [llength $steps] 40e-6]
+set step_stop [total $step_dwells]
+run_deck steps "* model block run: end-current steps
+.include $header
+.include $netlist
+.include $root/benches/model/back_half.spice
+iend_a vdd in_a [staircase [lmap step $steps {lindex $step 0}] $step_dwells]
+iend_b vdd in_b [staircase [lmap step $steps {lindex $step 1}] $step_dwells]
+.control
+save v(vout) v(vref)
+tran 20n $step_stop 0 50n
+wrdata steps.txt v(vout) v(vref)
+.endc
+.end"
+
+set rows [read_run steps 2 $step_stop]
+set settle_steps {}
+set start 0.0
+foreach step $steps dwell $step_dwells flag $timed {
+    set stop [expr {$start + $dwell}]
+    if {$flag} {
+        set times {}
+        set values {}
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time >= $start && $time <= $stop} {
+                lappend times $time
+                lappend values [expr {[lindex $row 1]/[lindex $row 2]}]
+            }
+        }
+        if {[catch {fit::time_constant $times $values $start} tau]} { fail "steps: $tau" }
+        lappend settle_steps [list [expr {min([lindex $step 0], [lindex $step 1])}] $tau]
+    }
+    set start $stop
+}
+
+# ---------------------------------------------------------------------------
+# Fit
+# ---------------------------------------------------------------------------
+
+if {[catch {
+    set parameters [fit::conveyor $conveyor_rows]
+    set parameters [dict merge $parameters [fit::front $front_patterns]]
+    set parameters [dict merge $parameters [fit::divider $divider_points]]
+    set parameters [dict merge $parameters [fit::settle $settle_steps]]
+} message]} {
+    fail "fit: $message"
+}
+
+set handle [open [file join $dir model_parameters.spice] w]
+puts $handle "* model_parameters.spice  fitted at $corner by scripts/model_bench.tcl (generated)"
+dict for {name value} $parameters {
+    puts $handle [format ".param %-22s = %.9g" $name $value]
+}
+close $handle
+
+# ---------------------------------------------------------------------------
+# Position staircases: model at widths 1.00 and 2.00, transistors at 1.00
+# ---------------------------------------------------------------------------
+
+set positions {}
+for {set k 0} {$k < 49} {incr k} { lappend positions [expr {1.5 + 0.25*$k}] }
+set sweep_dwells [lrepeat 49 16e-6]
+set sweep_stop [total $sweep_dwells]
+
+proc sweep_deck {title body width} {
+    global root vdd temp sweep_stop
+    return "* $title
+$body
+.include $root/benches/photodiode.spice
+.include $root/benches/harness.spice
+.include $root/benches/staircase.spice
+.param vdd=$vdd width=$width
+.temp $temp
+vsup  vsup  0 {vdd}
+vlvl  level 0 1.0
+.control
+save v(vout) v(vref)
+tran 0.2u $sweep_stop 0 0.5u
+wrdata sweep.txt v(vout) v(vref)
+.endc
+.end"
+}
+
+proc readings {name} {
+    global dir positions sweep_dwells sweep_stop
+    if {![file exists [file join $dir sweep.txt]]} { fail "$name: no sweep was written" }
+    file rename -force [file join $dir sweep.txt] [file join $dir $name.txt]
+    set rows [read_run $name 2 $sweep_stop]
+    set values {}
+    foreach {late early} [read_times $sweep_dwells] {
+        lassign [fit::sample $rows $late] vout vref
+        lassign [fit::sample $rows $early] vout_before vref_before
+        set reading [expr {16.0*$vout/$vref - 0.5}]
+        if {abs($reading - (16.0*$vout_before/$vref_before - 0.5)) > 0.003} { fail "$name: a point moved more than 0.003 pitch in the last 3 us of its dwell" }
+        lappend values $reading
+    }
+    return $values
+}
+
+set model_body ".include [file join $dir model_parameters.spice]
+.include $root/model/spot_front.spice"
+
+run_deck model_w100 [sweep_deck "model sweep, width 1.00" $model_body 1.00]
+set model_w100 [readings model_w100]
+run_deck model_w200 [sweep_deck "model sweep, width 2.00" $model_body 2.00]
+set model_w200 [readings model_w200]
+run_deck transistors_w100 [sweep_deck "transistor sweep, width 1.00" ".include $header
+.include $netlist
+.include $root/circuits/front.spice" 1.00]
+set transistors_w100 [readings transistors_w100]
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+if {[catch {
+    lassign [fit::largest_difference $positions $model_w100 $transistors_w100 1.50 13.50] agreement agreement_at
+    lassign [fit::largest_error $positions $model_w200 2.50 12.50] stretch stretch_at
+} message]} {
+    fail "figures: $message"
+}
+
+set handle [open [file join $dir model_sweep.txt] w]
+foreach x $positions a $model_w100 b $transistors_w100 c $model_w200 {
+    puts $handle [format "%6.2f %10.5f %10.5f %10.5f" $x $a $b $c]
+}
+close $handle
+
+puts [format "agreement_pitch = %.5f" $agreement]
+puts [format "error_w200_pitch = %.5f" $stretch]
+dict for {name value} $parameters {
+    puts [format "%s = %.6g" $name $value]
+}
+puts "model $corner: agreement largest at x = $agreement_at, width-2.00 error largest at x = $stretch_at"
