@@ -72,6 +72,9 @@ foreach {name file} {
     result $name $ok "exit $code, a bad sweep must fail with no figure"
 }
 
+# ---------------------------------------------------------- model_fit.tcl
+source $root/tests/model_fit.tcl
+
 # ------------------------------------------------ algorithm and photodiodes
 # The core with ideal pixel copies must reproduce the ideal algorithm errors
 # of the design description (section 3.1), within 0.003 pitch.
