@@ -1,4 +1,4 @@
-* loop_divider.sp  loop gain of the divider's A input diode, 10 nA to 7 uA
+* loop_divider.sp  loop gain of the divider's A input diode, 20 nA to 14 uA
 .include ../circuits/bias.spice
 .include ../circuits/line.spice
 .include ../circuits/end.spice
@@ -82,14 +82,14 @@ set num_threads=1
 let worst = 1000
 let count = 0
 let points = 0
-foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 7e-6
+foreach target 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 1.4e-5
   let points = points + 1
 
   * The spot sits at tap 15 for the small currents and moves to tap 0
-  * above 0.31 uA, with at least 0.32 uA on the line. End B then carries
-  * 0.01 to 0.31 uA.
+  * above 0.62 uA, with at least 0.64 uA on the line. End B then carries
+  * 0.02 to 0.62 uA. The range is that of k = 2.
   let ia = $target
-  let total = 0.32e-6
+  let total = 0.64e-6
   if ia*32/31 gt total
     let total = ia*32/31
   end

@@ -1,5 +1,4 @@
 * offset_end.sp  line-end voltage difference at a mid-array spot
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/line.spice
 .include ../circuits/end.spice

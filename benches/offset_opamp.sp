@@ -1,5 +1,4 @@
 * offset_opamp.sp  input offset of one spot_opamp as a 0.5 V follower
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/opamp.spice
 

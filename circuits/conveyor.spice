@@ -57,20 +57,31 @@ xpd2b   top    top    pd2x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=
 xpd3a   pd3x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpd3b   top    top    pd3x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* copy at 1/4, one unit
+* copy at 1/2, two units
+* k = 2 doubles the current of the divider's input nodes, whose time
+* constant at the smaller end current limited settling.
 xpoa    pox    top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpob    nd     top    pox    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpo2a   po2x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
+xpo2b   nd     top    po2x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* NMOS diode and its two unit outputs
+* NMOS diode and its two outputs, two units each
 * The diff node falls to 0.25 V at 10 uA on ss at 1.62 V. An 8/4 lower
-* device keeps the stack saturated there, and the 16/1 lvt upper device is
-* long to cut its DIBL. Shorter or narrower units lose 1% at that point.
+* device at 2.5 uA keeps the stack saturated there, and the 16/1 lvt upper
+* device is long to cut its DIBL. Shorter or narrower units lose 1% at that
+* point.
 xnda    ndx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xndb    nd     nd     ndx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnd2a   nd2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnd2b   nd     nd     nd2x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
 xnma    nmx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xnmb    mean   nd     nmx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnm2a   nm2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnm2b   mean   nd     nm2x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
 xnfa    nfx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xnfb    diff   nd     nfx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnf2a   nf2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnf2b   diff   nd     nf2x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
 
 * ---------------------------------------------------------------------------
 * Keep-alive and difference-node clamp

@@ -8,64 +8,85 @@
 * Input diodes
 * ---------------------------------------------------------------------------
 
-* Log-ratio gain follows the inversion level of the inputs against that of
-* the outputs, so the inputs are short and wide to stay near weak inversion
-* up to 6 uA. Each input is a diode through a low-threshold cascode whose
-* gate it shares, which holds its drain about 0.07 V above the floor at
-* every current, equal for A and B. A plain diode lets the drain follow the
-* gate, and DIBL at this length then costs about 4% of log ratio.
-xma     drain_a gate_a floor   well    sky130_fd_pr__nfet_01v8      w=500 l=0.18 ad=145   as=145   pd=1000.58 ps=1000.58
-xmb     drain_b in_b   floor   well    sky130_fd_pr__nfet_01v8      w=500 l=0.18 ad=145   as=145   pd=1000.58 ps=1000.58
-xca     in_a    gate_a drain_a well    sky130_fd_pr__nfet_01v8_lvt  w=200 l=0.15 ad=58    as=58    pd=400.58  ps=400.58
-xcb     in_b    in_b   drain_b well    sky130_fd_pr__nfet_01v8_lvt  w=200 l=0.15 ad=58    as=58    pd=400.58  ps=400.58
+* Two 555/0.18 units per input, 200 um^2 in all. Each unit is a diode
+* through a low-threshold cascode on the same gate, which holds its drain
+* about 0.07 V above the floor at every current, equal for A and B. The
+* width keeps the inputs near weak inversion up to 14 uA with k = 2. The
+* model bins stop at W = 1000, so the units are separate instances.
+* The cascodes are half the input width because their gates load the
+* input node. At the input width settling on slow_cold took 0.2 us longer.
+xma1    drain_a gate_a  floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xma2    drain_a gate_a  floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xmb1    drain_b in_b    floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xmb2    drain_b in_b    floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xca1    in_a    gate_a  drain_a well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
+xca2    in_a    gate_a  drain_a well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
+xcb1    in_b    in_b    drain_b well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
+xcb2    in_b    in_b    drain_b well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
 
 * loop-gain probe of the A input, zero volts in normal use
-vloopa  in_a    gate_a dc 0 ac 0
+vloopa  in_a    gate_a  dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * Output pair
 * ---------------------------------------------------------------------------
 
-* Twice the input width, two units each, in a p-well tied to the common
-* source so that their slope factor does not move with the light level
-xmn1    out_n   gate_a common  common  sky130_fd_pr__nfet_01v8      w=500 l=0.18 ad=145   as=145   pd=1000.58 ps=1000.58
-xmn2    out_n   gate_a common  common  sky130_fd_pr__nfet_01v8      w=500 l=0.18 ad=145   as=145   pd=1000.58 ps=1000.58
-xmp1    out_p   in_b   common  common  sky130_fd_pr__nfet_01v8      w=500 l=0.18 ad=145   as=145   pd=1000.58 ps=1000.58
-xmp2    out_p   in_b   common  common  sky130_fd_pr__nfet_01v8      w=500 l=0.18 ad=145   as=145   pd=1000.58 ps=1000.58
+* Same units as the inputs, two per output, in a p-well tied to the common
+* source. A low-threshold cascode on each output, like the inputs', cut the
+* ratio drift over the input sum from 1.7% to 0.7% at typical, but its
+* gate load on the input nodes cost 0.9 us of settling on slow_cold.
+xmn1    out_n    gate_a  common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xmn2    out_n    gate_a  common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xmp1    out_p    in_b    common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xmp2    out_p    in_b    common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
 
 * tail, 2.5 uA near weak inversion so it holds saturation with 0.1 V
-xtail   common  tail   vss     vss     sky130_fd_pr__nfet_01v8      w=40  l=1    ad=11.6  as=11.6  pd=80.58   ps=80.58
+xtail   common  tail    vss     vss     sky130_fd_pr__nfet_01v8      w=40  l=1    ad=11.6   as=11.6   pd=80.58   ps=80.58
 
 * ---------------------------------------------------------------------------
-* Floor and input well
+* Floor
 * ---------------------------------------------------------------------------
 
-* The inputs and their cascodes share a p-well held at 0.25 V, while the
-* floor rises with the input sum, 18 kohm times (10 uA + sum), from 0.18 to
-* 0.31 V. The growing reverse bias lowers the inputs' slope factor and so
-* offsets their loss of log-ratio gain toward moderate inversion. At the
-* smallest sums the well is 0.07 V forward of the floor, which passes a
-* few nA at 105 C from the well bias into the floor and none into the loop.
-xfp0    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp1    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp2    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp3    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp4    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp5    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp6    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp7    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp8    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfp9    floor   vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xfr     floor   vss    vss             sky130_fd_pr__res_high_po    w=2   l=110
+* The floor rises with the input sum, 12 kohm times (15 uA + sum), from
+* 0.18 to 0.35 V over the k = 2 range. The growing reverse bias against
+* the well lowers the inputs' slope factor and so offsets their loss of
+* log-ratio gain toward moderate inversion. 9 kohm under-compensated (shift
+* 0.058 pitch), and 15 kohm lifted the input nodes so far at 14 uA that the
+* line ends lost regulation on slow_cold.
+xfp0    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp1    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp2    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp3    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp4    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp5    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp6    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp7    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp8    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp9    floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp10   floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp11   floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp12   floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp13   floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfp14   floor   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xfr     floor   vss     vss             sky130_fd_pr__res_high_po    w=2   l=73
 
-* one vbp unit into 250 kohm, bypassed against gate-to-well coupling
-xwp     well    vbp    vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58  as=0.58  pd=4.58    ps=4.58
-xwr     well    vss    vss             sky130_fd_pr__res_high_po    w=1   l=770
-xwc     well    vss                    sky130_fd_pr__cap_mim_m3_1   w=20  l=20
+* ---------------------------------------------------------------------------
+* Input well
+* ---------------------------------------------------------------------------
+
+* One vbp unit into 280 kohm sets the well near 0.28 V, bypassed against
+* gate-to-well coupling. The low-threshold diode across the resistor pulls
+* the well down to about 0.16 V at 105 C. A well held at 0.25 V there sat
+* 0.06 V forward of the floor at small sums, and the ratio lost up to 25%
+* of its log gain below 0.2 uA of input sum on ff.
+xwp     well    vbp     vdd     vdd     sky130_fd_pr__pfet_01v8      w=2   l=4    ad=0.58   as=0.58   pd=4.58    ps=4.58
+xwr     well    vss     vss             sky130_fd_pr__res_high_po    w=1   l=870
+xwd     well    well    vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=200 l=0.5  ad=58     as=58     pd=400.58  ps=400.58
+xwc     well    vss                     sky130_fd_pr__cap_mim_m3_1   w=20  l=20
 
 * wire loads
-cwfloor floor   vss    10f
-cwcom   common  vss    10f
-cwwell  well    vss    10f
+cwfloor floor   vss     10f
+cwcom   common  vss     10f
+cwwell  well    vss     10f
 
 .ends spot_divider

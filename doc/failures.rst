@@ -268,3 +268,47 @@ stated.
        55.4 deg at those points once folded back.
      - With 0.25 pF no point wraps, and the shared margin routine now
        folds each margin into -180 to 180 deg before taking the least.
+   * - divider ratio on fast_hot
+     - The input well, held at 0.25 V by a resistor, sat 0.06 V forward of
+       the floor at small input sums at 105 C. The ratio_divider bench on
+       fast_hot gave a log-ratio gain of 0.75 at 0.05 uA of input sum, 0.94
+       at 0.15 uA and 0.97 at 0.25 uA (k = 4), and the B input's drain
+       voltage collapsed to 42 mV at 7.8 nA. Removing the junction areas
+       moved it only from 0.75 to 0.81, so junction leakage is not the main
+       cause. Tying the well to the floor gave 0.91, 0.98 and 0.98 there
+       but let the gain drift 2.7% over the sum at typical.
+     - A low-threshold diode (200/0.5) across the well resistor pulls the
+       well to about 0.16 V at 105 C and leaves it near 0.28 V at typical
+       and slow_cold. With k = 2 the gain on fast_hot is 0.97 at 0.3 uA of
+       sum, but 0.90 at 0.1 uA, and peak_error_030 on fast_hot fell from
+       0.240 to 0.202 pitch, still above 0.15.
+   * - divider output cascodes
+     - Low-threshold cascodes on the output devices, like the inputs',
+       cut the ratio drift over the input sum from 1.7% to 0.6% at
+       typical, but their gates loaded the input nodes and the settling
+       bench on slow_cold read 5.97 us instead of 5.09 us.
+     - The outputs are plain devices with their drains at V_REF/2, and
+       the input cascodes are half the input width (4.85 to 4.93 us).
+   * - divider device width
+     - A single 1110 um input device stopped the run with "could not find
+       a valid modelname", because the kit's nfet_01v8 bins end at
+       W = 1000 um.
+     - Two 555 um units per input and per output.
+   * - divider floor at k = 2
+     - With the floor scaled for k = 2 as 9 kohm and 20 units, the shift
+       check (7 positions, 5 levels, typical) read 0.058 pitch. With
+       15 kohm and 12 units it read 0.032, but the input nodes rose so far
+       at 14 uA that the line ends lost regulation and loop_divider found
+       no operating point there on slow_cold.
+     - 12 kohm and 15 units: shift check 0.045 pitch, loop_divider 74.0
+       degrees on slow_cold up to 14 uA. The peak check at width 0.30
+       then read 0.153 pitch at typical, so the well resistor went from
+       250 to 280 kohm, which gave 0.143.
+   * - divider offset estimate
+     - The offset_divider bench (30 samples, typical) read a loop offset
+       sigma of 0.78 mV with 200 um^2 loop devices, against 0.48 mV from
+       3.4 mV um over the root of the area. The first cut's divider read
+       0.87 mV against 0.62 mV. Devices of L = 0.18 in this kit match
+       about 1.5 times worse than the coefficient.
+     - Not fixed. The loop needs about 2.5 times the area for 0.4 mV,
+       which the settling row does not allow at k = 2.
