@@ -8,17 +8,19 @@
 * Input diodes
 * ---------------------------------------------------------------------------
 
-* Two 555/0.18 units per input, 200 um^2 in all. Each unit is a diode
+* Two 400/0.25 units per input, 200 um^2 in all. Each unit is a diode
 * through a low-threshold cascode on the same gate, which holds its drain
-* about 0.07 V above the floor at every current, equal for A and B. The
-* width keeps the inputs near weak inversion up to 14 uA with k = 2. The
-* model bins stop at W = 1000, so the units are separate instances.
+* 0.05 to 0.1 V above the floor, nearly equal for A and B. At 555/0.18
+* the gate sat so close to the floor on ff at 105 C that the B drain fell
+* to 1.8 U_T at 0.3 uA of sum, and the log-ratio gain there was 0.97
+* (0.99 at 0.25 um). Longer units push the inputs toward moderate
+* inversion at 14 uA, which the rising floor partly offsets.
 * The cascodes are half the input width because their gates load the
 * input node. At the input width settling on slow_cold took 0.2 us longer.
-xma1    drain_a gate_a  floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
-xma2    drain_a gate_a  floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
-xmb1    drain_b in_b    floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
-xmb2    drain_b in_b    floor   well    sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xma1    drain_a gate_a  floor   well    sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
+xma2    drain_a gate_a  floor   well    sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
+xmb1    drain_b in_b    floor   well    sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
+xmb2    drain_b in_b    floor   well    sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
 xca1    in_a    gate_a  drain_a well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
 xca2    in_a    gate_a  drain_a well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
 xcb1    in_b    in_b    drain_b well    sky130_fd_pr__nfet_01v8_lvt  w=111 l=0.15 ad=32.19  as=32.19  pd=222.58  ps=222.58
@@ -35,10 +37,10 @@ vloopa  in_a    gate_a  dc 0 ac 0
 * source. A low-threshold cascode on each output, like the inputs', cut the
 * ratio drift over the input sum from 1.7% to 0.7% at typical, but its
 * gate load on the input nodes cost 0.9 us of settling on slow_cold.
-xmn1    out_n    gate_a  common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
-xmn2    out_n    gate_a  common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
-xmp1    out_p    in_b    common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
-xmp2    out_p    in_b    common  common  sky130_fd_pr__nfet_01v8      w=555 l=0.18 ad=160.95 as=160.95 pd=1110.58 ps=1110.58
+xmn1    out_n    gate_a  common  common  sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
+xmn2    out_n    gate_a  common  common  sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
+xmp1    out_p    in_b    common  common  sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
+xmp2    out_p    in_b    common  common  sky130_fd_pr__nfet_01v8      w=400 l=0.25 ad=116    as=116    pd=800.58  ps=800.58
 
 * tail, 2.5 uA near weak inversion so it holds saturation with 0.1 V
 xtail   common  tail    vss     vss     sky130_fd_pr__nfet_01v8      w=40  l=1    ad=11.6   as=11.6   pd=80.58   ps=80.58

@@ -310,5 +310,35 @@ stated.
        3.4 mV um over the root of the area. The first cut's divider read
        0.87 mV against 0.62 mV. Devices of L = 0.18 in this kit match
        about 1.5 times worse than the coefficient.
-     - Not fixed. The loop needs about 2.5 times the area for 0.4 mV,
-       which the settling row does not allow at k = 2.
+     - With 400/0.25 units the bench reads 0.70 mV in 30 samples. The
+       loop needs about three times the area for 0.4 mV, which the
+       settling row does not allow at k = 2.
+   * - divider and line at k = 2, figures on rerun
+     - The divider at 555/0.18 with the 200 kohm line was rerun through
+       signoff sim with the core extracted from the rebuilt layout. It
+       read settling 5.25 us on slow_cold, peak_error_030 0.133, 0.110 and
+       0.190 pitch (typical, slow_cold, fast_hot) and peak_centre_200
+       0.082, 0.055 and 0.139. The width-0.30 error carried a linear part
+       of 0.10 pitch at x = 1.50 on fast_hot toward the centre, and the
+       ratio_divider bench on fast_hot gave a log-ratio gain of 0.969 at
+       0.3 uA of sum and 0.980 at 1 uA (0.989 and 0.994 at typical). Each
+       1% of gain moves the reading 0.036 pitch at x = 2.00.
+     - See the next entry.
+   * - divider loop device length
+     - At 555/0.18 the input gates sat only 0.10 to 0.25 V above the
+       floor on ff at 105 C (0.05 to 1 uA of sum), and the same-gate
+       cascode held the B drain 58 mV (1.8 U_T) above it at 0.3 uA
+       against 71 mV for A, so the drain term of the subthreshold current
+       differed between the inputs. A block probe of the divider on
+       fast_hot ruled out the junction areas (gain unchanged without
+       them), cascode bodies tied to their sources (0.959 at 0.3 uA),
+       full-width cascodes (0.990, with five times the cascode gate area
+       on each input node) and 0.36 um on the inputs alone (0.942).
+     - Every loop device is two 400/0.25 units, 200 um^2 as before. The
+       gain on fast_hot is 0.990 at 0.3 uA and 0.991 at 1 uA. The peak
+       bench reads peak_error_030 0.104, 0.095 and 0.139 and
+       peak_centre_200 0.052, 0.051 and 0.102, and settling reads 4.97 us.
+       The gain rises to 1.02 at 14 uA on slow_cold, and shift reads
+       0.046 pitch at typical. L = 0.5 at the same area rose to 1.04
+       there, and a 20 kohm floor to offset it lifted the inputs to
+       1.13 V at 14 uA on slow_cold.
