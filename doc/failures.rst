@@ -339,6 +339,6 @@ stated.
        bench reads peak_error_030 0.104, 0.095 and 0.139 and
        peak_centre_200 0.052, 0.051 and 0.102, and settling reads 4.97 us.
        The gain rises to 1.02 at 14 uA on slow_cold, and shift reads
-       0.046 pitch at typical. L = 0.5 at the same area rose to 1.04
-       there, and a 20 kohm floor to offset it lifted the inputs to
-       1.13 V at 14 uA on slow_cold.
+       0.046 pitch at typical (0.034 at 555/0.18). L = 0.5 at the same
+       area rose to 1.04 there, and a 20 kohm floor to offset it lifted
+       the inputs to 1.13 V at 14 uA on slow_cold.
