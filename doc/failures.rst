@@ -268,3 +268,77 @@ stated.
        55.4 deg at those points once folded back.
      - With 0.25 pF no point wraps, and the shared margin routine now
        folds each margin into -180 to 180 deg before taking the least.
+   * - divider ratio on fast_hot
+     - The input well, held at 0.25 V by a resistor, sat 0.06 V forward of
+       the floor at small input sums at 105 C. The ratio_divider bench on
+       fast_hot gave a log-ratio gain of 0.75 at 0.05 uA of input sum, 0.94
+       at 0.15 uA and 0.97 at 0.25 uA (k = 4), and the B input's drain
+       voltage collapsed to 42 mV at 7.8 nA. Removing the junction areas
+       moved it only from 0.75 to 0.81, so junction leakage is not the main
+       cause. Tying the well to the floor gave 0.91, 0.98 and 0.98 there
+       but let the gain drift 2.7% over the sum at typical.
+     - A low-threshold diode (200/0.5) across the well resistor pulls the
+       well to about 0.16 V at 105 C and leaves it near 0.28 V at typical
+       and slow_cold. With k = 2 the gain on fast_hot is 0.97 at 0.3 uA of
+       sum, but 0.90 at 0.1 uA, and peak_error_030 on fast_hot fell from
+       0.240 to 0.202 pitch, still above 0.15.
+   * - divider output cascodes
+     - Low-threshold cascodes on the output devices, like the inputs',
+       cut the ratio drift over the input sum from 1.7% to 0.6% at
+       typical, but their gates loaded the input nodes and the settling
+       bench on slow_cold read 5.97 us instead of 5.09 us.
+     - The outputs are plain devices with their drains at V_REF/2, and
+       the input cascodes are half the input width (4.85 to 4.93 us).
+   * - divider device width
+     - A single 1110 um input device stopped the run with "could not find
+       a valid modelname", because the kit's nfet_01v8 bins end at
+       W = 1000 um.
+     - Two 555 um units per input and per output.
+   * - divider floor at k = 2
+     - With the floor scaled for k = 2 as 9 kohm and 20 units, the shift
+       check (7 positions, 5 levels, typical) read 0.058 pitch. With
+       15 kohm and 12 units it read 0.032, but the input nodes rose so far
+       at 14 uA that the line ends lost regulation and loop_divider found
+       no operating point there on slow_cold.
+     - 12 kohm and 15 units: shift check 0.045 pitch, loop_divider 74.0
+       degrees on slow_cold up to 14 uA. The peak check at width 0.30
+       then read 0.153 pitch at typical, so the well resistor went from
+       250 to 280 kohm, which gave 0.143.
+   * - divider offset estimate
+     - The offset_divider bench (30 samples, typical) read a loop offset
+       sigma of 0.78 mV with 200 um^2 loop devices, against 0.48 mV from
+       3.4 mV um over the root of the area. The first cut's divider read
+       0.87 mV against 0.62 mV. Devices of L = 0.18 in this kit match
+       about 1.5 times worse than the coefficient.
+     - With 400/0.25 units the bench reads 0.70 mV in 30 samples. The
+       loop needs about three times the area for 0.4 mV, which the
+       settling row does not allow at k = 2.
+   * - divider and line at k = 2, figures on rerun
+     - The divider at 555/0.18 with the 200 kohm line was rerun through
+       signoff sim with the core extracted from the rebuilt layout. It
+       read settling 5.25 us on slow_cold, peak_error_030 0.133, 0.110 and
+       0.190 pitch (typical, slow_cold, fast_hot) and peak_centre_200
+       0.082, 0.055 and 0.139. The width-0.30 error carried a linear part
+       of 0.10 pitch at x = 1.50 on fast_hot toward the centre, and the
+       ratio_divider bench on fast_hot gave a log-ratio gain of 0.969 at
+       0.3 uA of sum and 0.980 at 1 uA (0.989 and 0.994 at typical). Each
+       1% of gain moves the reading 0.036 pitch at x = 2.00.
+     - See the next entry.
+   * - divider loop device length
+     - At 555/0.18 the input gates sat only 0.10 to 0.25 V above the
+       floor on ff at 105 C (0.05 to 1 uA of sum), and the same-gate
+       cascode held the B drain 58 mV (1.8 U_T) above it at 0.3 uA
+       against 71 mV for A, so the drain term of the subthreshold current
+       differed between the inputs. A block probe of the divider on
+       fast_hot ruled out the junction areas (gain unchanged without
+       them), cascode bodies tied to their sources (0.959 at 0.3 uA),
+       full-width cascodes (0.990, with five times the cascode gate area
+       on each input node) and 0.36 um on the inputs alone (0.942).
+     - Every loop device is two 400/0.25 units, 200 um^2 as before. The
+       gain on fast_hot is 0.990 at 0.3 uA and 0.991 at 1 uA. The peak
+       bench reads peak_error_030 0.104, 0.095 and 0.139 and
+       peak_centre_200 0.052, 0.051 and 0.102, and settling reads 4.97 us.
+       The gain rises to 1.02 at 14 uA on slow_cold, and shift reads
+       0.046 pitch at typical (0.034 at 555/0.18). L = 0.5 at the same
+       area rose to 1.04 there, and a 20 kohm floor to offset it lifted
+       the inputs to 1.13 V at 14 uA on slow_cold.
