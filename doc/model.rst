@@ -184,10 +184,11 @@ prints no figure.
 The locked rows model_agreement (at most 0.03 pitch, every corner) and
 model_stretch (printed) judge the model. The project adds one row of its own,
 model_mean_gain, which holds the fitted mean_gain times mean_copy_ratio
-between 0.97 and 1.03 at typical. The planted model fault is a patch of
-circuits/conveyor.spice that draws the mean-bus copy's lower device at half
-the width of the diode it copies (4 um instead of 8 um), which moves the
-fitted mean_copy_ratio to about 0.5, far outside that row.
+(printed as mean_path_gain) between 0.97 and 1.03 at typical. The planted
+model fault is a patch of circuits/conveyor.spice that leaves out the second
+unit of the mean-bus copy, which moves mean_copy_ratio to about 0.5, far
+outside that row, while the transistor rows of the peak bench see only a
+weaker mean subtraction.
 
 6 Long records
 ==============

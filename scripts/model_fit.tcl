@@ -329,7 +329,9 @@ proc fit::conveyor {rows} {
     foreach row $rows {
         if {[llength $row] != 4} { error "conveyor: row $number has [llength $row] fields, not 4" }
         numbers "conveyor row $number" $row
-        foreach value $row label {i_pd v_pd i_copy i_mean} {
+        # a dark pixel carries no photocurrent but still its keep-alive copy
+        if {[lindex $row 0] < 0} { error "conveyor: row $number has i_pd = [lindex $row 0], negative" }
+        foreach value [lrange $row 1 end] label {v_pd i_copy i_mean} {
             if {$value <= 0} { error "conveyor: row $number has $label = $value, not positive" }
         }
         incr number

@@ -122,6 +122,11 @@ proc fit_test::conveyor {} {
         {pd_voltage 0.6002857142857143 copy_gain 0.25 copy_offset 12e-9 mean_copy_ratio 0.99} $exact
     fails fit_conveyor_one {fit::conveyor [lrange $rows 0 0]} "*1 rows, at least 2*"
     fails fit_conveyor_sign {fit::conveyor [lreplace $rows 2 2 {2e-7 0.6 -1e-9 5e-8}]} "*i_copy = -1e-9, not positive*"
+
+    # a dark pixel adds the intercept itself; a negative photocurrent fails
+    check fit_conveyor_dark {fit::conveyor [linsert $rows 0 {0.0 0.6002857142857143 12e-9 11e-9}]} \
+        {pd_voltage 0.6002857142857143 copy_gain 0.25 copy_offset 12e-9 mean_copy_ratio 0.99} $exact
+    fails fit_conveyor_negative {fit::conveyor [linsert $rows 0 {-1e-9 0.6 12e-9 11e-9}]} "*i_pd = -1e-9, negative*"
 }
 
 # -------------------------------------------------------------- front half

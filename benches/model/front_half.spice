@@ -23,6 +23,24 @@ xbias   ibias  vbn    vbp    vend   vdd    vss    spot_bias
 * Conveyors and core
 * ---------------------------------------------------------------------------
 
+* photodiode capacitance, which the conveyor loops are compensated for
+cpd0   pd0    vss    0.5p
+cpd1   pd1    vss    0.5p
+cpd2   pd2    vss    0.5p
+cpd3   pd3    vss    0.5p
+cpd4   pd4    vss    0.5p
+cpd5   pd5    vss    0.5p
+cpd6   pd6    vss    0.5p
+cpd7   pd7    vss    0.5p
+cpd8   pd8    vss    0.5p
+cpd9   pd9    vss    0.5p
+cpd10  pd10   vss    0.5p
+cpd11  pd11   vss    0.5p
+cpd12  pd12   vss    0.5p
+cpd13  pd13   vss    0.5p
+cpd14  pd14   vss    0.5p
+cpd15  pd15   vss    0.5p
+
 xconv0  pd0  mean_0  copy_0  vbp  vdd  vss  spot_conveyor
 xconv1  pd1  mean_1  copy_1  vbp  vdd  vss  spot_conveyor
 xconv2  pd2  mean_2  copy_2  vbp  vdd  vss  spot_conveyor
