@@ -6,11 +6,12 @@ SIGNOFF    ?= signoff
 TCLSH      ?= tclsh
 MAGIC      ?= magic
 PYTHON_EXE ?= python3
+OPENVAF    ?= openvaf
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo plots crossings layout layout-plot test signoff pending check clean
+.PHONY: all demo plots crossings layout layout-plot model test signoff pending check clean
 
 all: check
 
@@ -44,7 +45,14 @@ crossings: layout
 	done
 	$(TCLSH) scripts/crossings.tcl doc/crossings.rst build/crossings $(CROSSING_BENCHES)
 
-test:
+# behavioural model; every lint that OpenVAF warns about stops the build
+model: build/model/spot_front.osdi
+
+build/model/spot_front.osdi: model/spot_front.va
+	mkdir -p build/model
+	$(OPENVAF) --deny warnings model/spot_front.va -o $@
+
+test: model
 	$(TCLSH) tests/run.tcl
 
 # drawn core; Magic exits with 0 even when the script stops on an error,
