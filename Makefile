@@ -11,7 +11,7 @@ PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo plots crossings layout layout-plot model test signoff pending check clean
+.PHONY: all demo plots crossings layout layout-plot model records test signoff pending check clean
 
 all: check
 
@@ -51,6 +51,12 @@ model: build/model/spot_front.osdi
 build/model/spot_front.osdi: model/spot_front.va
 	mkdir -p build/model
 	$(OPENVAF) --deny warnings model/spot_front.va -o $@
+
+# records of the model too long for CI, written to doc/records.rst; give
+# CORNER=FILE pairs of fitted parameter files in RECORD_PARAMETERS
+RECORD_PARAMETERS ?= ideal=tests/cases/ideal_parameters.spice
+records: model
+	$(TCLSH) scripts/model_records.tcl $(RECORD_PARAMETERS)
 
 test: model
 	$(TCLSH) tests/run.tcl
