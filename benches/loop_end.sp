@@ -7,7 +7,7 @@
 .param vdd=1.8
 
 * The loop is broken at the probe vloop of end A, between the line and the
-* amplifier's inverting input. The line side is near 400 kohm at the
+* amplifier's inverting input. The line side is near 200 kohm at the
 * smallest currents, which is not small against the input gate, so a
 * voltage run and a current run at the same break are combined by
 * Middlebrook's formula.

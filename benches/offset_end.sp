@@ -7,9 +7,8 @@
 .param vdd=1.8
 
 * The spot sits between pixels 7 and 8 with 0.32 uA on the line, so each
-* end carries 0.16 uA and R_line*I_line is near 0.13 V, as at 1 uA with
-* k = 4. A difference between the two ends drives a current through the
-* whole line, and offset_mv is that difference.
+* end carries 0.16 uA. A difference between the two ends drives a current
+* through the whole line, and offset_mv is that difference.
 
 * ---------------------------------------------------------------------------
 * Supplies and bias pin

@@ -169,25 +169,29 @@ covering run is a sign-off run after the core was drawn.
        PMOS loads give about 2.7 mV sigma between the ends, about 0.35
        pitch sigma, most of the mismatch figure.
      - blocks mismatch
-     - Open. The amplifiers are being resized to a 0.2 mV sigma between
-       the ends; nothing is merged yet.
-     - mismatch (1.11 pitch, pending)
+     - End pairs of 24/4 with low-threshold loads over 150 kohm give
+       0.72 mV sigma between the ends. Pairs of 192 um^2 gave 0.53 mV but
+       left loop_end at 46 deg and were not merged. Three attempts are on
+       file and the row stays pending.
+     - offset_end (30 samples), mismatch (0.387 pitch, pending), the
+       mismatch budget
    * - 15
      - The op amps' 16/1 lvt PMOS pairs give about 2 mV sigma each, and
        each mV costs up to 0.028 to 0.030 pitch.
      - blocks mismatch
-     - Open, with row 14.
-     - scripts/sensitivity.tcl with the op amp patches (0.0280, 0.0299,
-       0.0299 pitch per mV)
+     - 128/4 low-threshold pairs, 0.82 mV sigma each, about 0.041 pitch
+       sigma for the three.
+     - offset_opamp (30 samples), scripts/sensitivity.tcl with the op amp
+       patches (0.0280, 0.0290, 0.0290 pitch per mV)
    * - 16
      - The divider loop devices are 90 and 180 um^2 at L = 0.18. Each mV in
        the loop costs 0.10 pitch at mid-array, and larger devices slow the
        input node at the smaller end current.
      - blocks mismatch, settling
-     - Tried at 200 um^2 with k = 2 and a 200 kohm line: settling met
-       (4.93 us) but peak_centre_200 missed at fast_hot (0.152), and the
-       loop offset stayed near 0.8 mV sigma. Not merged.
-     - settling, offset_divider (unmerged), doc/failures.rst
+     - Two 400/0.25 units per loop device (200 um^2), k = 2 and a
+       200 kohm line: 0.70 mV sigma, settling met at 4.97 us. The first
+       try at 555/0.18 lost log-ratio gain on fast_hot (doc/failures.rst).
+     - settling, offset_divider (30 samples), ratio_divider
    * - 17
      - Every point of a whole-circuit dc sweep restarted with gmin stepping
        under signoff, so one peak run took 8 to 14 minutes and CI ran 70
@@ -225,11 +229,68 @@ covering run is a sign-off run after the core was drawn.
        step while the newly lit pixels turn on, and on steps toward the
        array ends it ends in a tail that halves every microsecond.
      - blocks settling
-     - The k = 2 divider cut the tail's time constant to about 0.8 us and
-       settled in 4.93 us, with the turn-on unchanged; not merged (row 16).
-     - settling (6.65 us, pending)
+     - The k = 2 divider at 400/0.25 (row 16) settles in 4.97 us. The
+       turn-on is unchanged.
+     - settling (slow_cold)
 
-4 Not reached by the review
+4 Review of the change to k, the line and the divider
+=====================================================
+
+The change to k = 2, the 200 kohm line and the divider at 400/0.25 was
+reviewed from the specification and a note of the changed plan alone,
+after the change had been built and measured, by working cases by hand.
+The reviewer assumed n = 1.3 to 1.5 and a specific current of 0.3 to
+0.8 uA per square. Its findings are below. It found the headroom at 10 uA
+and width 2.00 (0.554 V above V_END either way), the line-end sensitivity
+and the supply current sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The brightest divider input at k = 2 is 9.1 uA (width 1.00,
+       x = 13.5) to 11.5 uA (width 2.00), which puts the input devices at
+       an inversion coefficient of 3e-3 to 1.2e-2 by hand, two to eight
+       times the plan's 1.4e-3. The plan's rule is loose itself, since
+       sqrt(IC)/2 at 1.4e-3 costs 0.067 pitch at x = 13, not 0.03.
+     - costs margin on shift
+     - Open. The shift row reads 0.046 pitch against 0.05. Shorter loop
+       devices at the same area (L = 0.15) were suggested and not tried.
+     - shift (typical)
+   * - 23
+     - With the input and output gates on the input node (about 3.4 pF)
+       the time constant at the 69 nA end current of the step to x = 13
+       is 1.3 to 1.5 us by hand, so 0.04 pitch takes 5.0 to 5.8 us.
+     - may block settling
+     - Open. The measured figure is 4.97 us against 5 us. Driving the
+       loop gates from a buffer, so that the end current charges only the
+       input device, was suggested.
+     - settling (slow_cold)
+   * - 24
+     - The divider's 0.70 mV sigma alone is 0.072 to 0.083 pitch sigma,
+       0.22 to 0.25 pitch at 3 sigma, and the 95% upper bound of sigma
+       from 30 samples is 0.90 mV.
+     - blocks mismatch
+     - None within this architecture. The row stays pending with three
+       attempts on file (the mismatch budget, section 4).
+     - mismatch, offset_divider
+   * - 25
+     - The well clamp is stated only at 105 C. Over process and
+       temperature its diode, not the resistor, sets the input well, which
+       moves by 90 mV or more, and shifts the inputs' slope factor against
+       the outputs' by about 1%, about 0.037 pitch at x = 13.
+     - costs margin on the peak rows
+     - Open. ratio_divider reads a log-ratio gain of 0.99 to 1.02 over the
+       three corners, and peak_error_030 reads 0.139 on fast_hot.
+     - ratio_divider at the three corners, peak_error_030
+
+5 Not reached by the review
 ===========================
 
 The review did not reach the op amp input range and stability with the

@@ -194,7 +194,7 @@ stated.
      - The fault now swaps the difference outputs of conveyors 1 and 2 in
        circuits/front.spice, which stays schematic. The function bench at
        typical reads 0.177 pitch with it.
-   * - settling and divider area (not in the product)
+   * - settling and divider area, attempt 1
      - A divider of two 555/0.18 units per loop device (about 200 um^2
        each) with the pixel copies at k = 2, a 200 kohm line and an lvt
        diode that clamps the input well at 105 C settled in 4.93 us on
@@ -205,8 +205,10 @@ stated.
        the offset_divider bench against 0.87 mV for the first cut, because
        nfet_01v8 at L = 0.18 matches about 1.5 times worse than
        3.4 mV um/sqrt(WL).
-     - Kept on its own branch, unmerged, until the fast_hot error at width
-       2.00 is found. Settling stays pending with the first cut's 6.65 us.
+     - Kept on its own branch until the fast_hot error at width 2.00 was
+       found. The first two figures did not reproduce on a rerun (next
+       entries but one), and attempt 2, the loop devices at 400/0.25, is
+       in the product.
    * - peak_error_200, three attempts
      - The specified algorithm alone errs 0.192 pitch at x = 1.50 and
        13.50 at width 2.00 (elevon-spot architecture, section 3.1), so no
@@ -215,7 +217,9 @@ stated.
        pitch at typical, slow_cold and fast_hot. Attempt 2 (keep-alive and
        clamp added, schematic) read 0.216, 0.212 and 0.250. Attempt 3
        (stacked rectifier, core drawn and extracted) read 0.216, 0.212 and
-       0.250 in the sign-off run of 2026-12-23 on a clean clone.
+       0.250 in the sign-off run of 2026-12-23 on a clean clone. With the
+       divider at 400/0.25 and k = 2 the peak bench reads 0.189, 0.162 and
+       0.237 (core extracted).
      - None: the row stays pending as out of reach, with its best figure.
        From x = 2.00 to 13.00 the project's own row peak_centre_200 holds.
    * - line-end reference
@@ -342,3 +346,13 @@ stated.
        0.046 pitch at typical (0.034 at 555/0.18). L = 0.5 at the same
        area rose to 1.04 there, and a 20 kohm floor to offset it lifted
        the inputs to 1.13 V at 14 uA on slow_cold.
+   * - mismatch, attempt 3
+     - End amplifier pairs of 32/6 (192 um^2) on the circuit of attempt 2
+       read 0.529 mV sigma in offset_end and 0.336 pitch in the mismatch
+       row, but the larger gate on the line end lowered the line-end pole
+       and loop_end read 46.5 deg on fast_hot and 46.2 deg at ff, 1.62 V,
+       105 C. The nulling resistor at 80 kohm gave 39.6 deg there and at
+       120 kohm the loop crossed again on slow_cold (12.2 deg).
+     - Not merged. The pairs stay at 24/4, loop_end keeps 56.7 deg, and the
+       mismatch row stays pending at 0.387 pitch with three attempts on
+       file (the mismatch budget, section 3).

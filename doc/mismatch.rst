@@ -25,9 +25,11 @@ nfet_01v8, 5.9 mV um/sqrt(WL) for pfet_01v8) unless a sampled run is named.
 ===============
 
 The sensitivities below were measured on 2026-12-23 with the command above,
-on main as it stands (first-cut amplifiers and divider, stacked rectifier,
+on the circuit as it stands (divider at 400/0.25, k = 2, 200 kohm line,
 drawn core). "Largest" is the largest change of the reading over the 49
-positions and "mean" its mean, both per mV.
+positions and "mean" its mean, both per mV. The first cut (k = 4, 400 kohm
+line) gave 0.1350, 0.1005 and 0.0280 to 0.0299, so the change of k and
+line left them where section 3.2 of the architecture puts them.
 
 .. list-table::
    :header-rows: 1
@@ -38,80 +40,121 @@ positions and "mean" its mean, both per mV.
      - Mean (pitch)
    * - the reference of line end A's amplifier
      - end_reference
-     - 0.1350
-     - 0.1333
+     - 0.1354
+     - 0.1341
    * - the gate of the divider's I_p output pair
      - divider_output
-     - 0.1005
-     - 0.0812
+     - 0.1043
+     - 0.0842
    * - the input of op amp 1
      - opamp1
      - 0.0280
      - 0.0161
    * - the input of op amp 2
      - opamp2
-     - 0.0299
-     - 0.0195
+     - 0.0290
+     - 0.0179
    * - the input of op amp 3
      - opamp3
-     - 0.0299
-     - 0.0195
+     - 0.0290
+     - 0.0179
 
-3 Budget
-========
+3 Budgets of the attempts
+=========================
 
-The table below sets each contributor's sigma against its share. The
-offset sigma, its source and the resulting reading sigma (offset times the
-largest sensitivity) are given for the circuit on main.
+Each attempt is listed with its budget. The reading sigma of a contributor
+is its offset sigma times its largest sensitivity (times the root of three
+for the op amps), and the predicted figure is the nominal error at width
+0.50 plus 2.6 times the root sum of squares. Offsets named by a bench come
+from 30 seeded samples of that bench at typical; the rest use the kit's
+coefficients. The measured figure is the mismatch row (30 samples, typical,
+core extracted, the rest schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Contributor
-     - Offset sigma
-     - Source of the offset sigma
-     - Reading sigma (pitch)
      - Share (pitch)
-   * - line-end difference, two end amplifiers (8/2 NMOS pairs, 2/4 lvt
-       PMOS loads)
-     - about 2.7 mV
-     - kit coefficients, not sampled
-     - about 0.36
+     - First cut
+     - Attempt 1
+     - Attempt 2 (product)
+     - Attempt 3 (not merged)
+   * - line-end difference
      - 0.025
-   * - divider loop, 90 and 180 um^2 at L = 0.18
-     - 0.87 mV
-     - offset_divider bench, 30 samples at typical, run on the divider
-       branch that is not merged
-     - about 0.087 at mid-array
+     - about 2.7 mV (8/2 pairs), 0.36
+     - 0.723 mV (offset_end), 0.098
+     - 0.723 mV, 0.098
+     - 0.529 mV (offset_end), 0.072
+   * - divider loop
      - 0.040
-   * - op amps 1 to 3, 16/1 lvt PMOS pairs
-     - about 2 mV each
-     - kit coefficients, not sampled
-     - about 0.10 for the three
+     - 0.87 mV (offset_divider), 0.087
+     - 0.87 mV, 0.091
+     - 0.702 mV (offset_divider), 0.073
+     - 0.702 mV, 0.073
+   * - op amps 1 to 3
      - 0.020
-   * - pixel chains (conveyor copies, subtractor unit, rectifier pair)
-     - a few % of current each
-     - ripple of about ±0.04 pitch in the sampled sweeps
-     - about 0.02
+     - about 2 mV each, 0.10
+     - 0.823 mV each (offset_opamp), 0.041
+     - 0.823 mV each, 0.041
+     - 0.823 mV each, 0.041
+   * - pixel chains
      - 0.015
-   * - line segments, w = 1.41 um
-     - not measured
-     - 
-     - about 0.008 (plan)
-     - 0.008
+     - about 0.02
+     - about 0.02
+     - about 0.02
+     - about 0.02
    * - root sum of squares
-     - 
-     - 
-     - about 0.38
      - 0.055
+     - 0.38
+     - 0.141
+     - 0.130
+     - 0.112
+   * - predicted figure
+     - 
+     - 1.07
+     - 0.44
+     - 0.41
+     - 0.36
+   * - measured figure
+     - 0.25 (limit)
+     - 1.075
+     - 0.419
+     - 0.387
+     - 0.336
 
-With 0.38 pitch of random sigma the figure is expected near
-0.08 + 2.6 x 0.38 = 1.07 pitch. The sign-off run on a clean clone read
-1.075 pitch (2026-12-23, core extracted), so the budget accounts for what the row measures. The line-end
-difference is most of it: 0.025 pitch at 0.135 pitch per mV needs
-sigma(V_A - V_B) of 0.19 mV, more than ten times below the first cut.
-Resizing the end amplifiers and op amps to their shares is not merged, so
-the row stays pending. A divider of 200 um^2 per loop device measured
-0.79 mV sigma in the same bench, because nfet_01v8 at L = 0.18 matches about
-1.5 times worse than the coefficient gives, so its share needs either
-about 2.5 times that area or a longer device.
+The attempts changed these parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+   * - 1
+     - End amplifier pairs of 24/4 (96 um^2) with 40/10 low-threshold
+       loads over 150 kohm, op amp pairs of 128/4 low-threshold PMOS
+       (512 um^2) with 16/4 loads and 0.25 pF from output to inverting
+       input. Start-up at slow_cold rose to 19.6 us against 20 us.
+   * - 2
+     - Divider loop devices of two 400/0.25 units (200 um^2), k = 2 and a
+       200 kohm line, which also met settling (4.97 us) and
+       peak_error_030 (0.139 at fast_hot) and took start-up at slow_cold
+       to 14.9 us.
+   * - 3
+     - End amplifier pairs of 32/6 (192 um^2) on attempt 2. Start-up read
+       15.1 us at slow_cold, but loop_end fell to 46.5 deg on fast_hot and
+       46.2 deg at ff, 1.62 V and 105 C, and 80 or 120 kohm of nulling
+       resistance in place of 100 kohm gave 39.6 and 12.2 deg. It is
+       recorded and not merged.
+
+4 Outcome
+=========
+
+The row needs a random sigma of about (0.25 - 0.07)/2.6 = 0.069 pitch. The
+line end and the divider alone then need sigma(V_A - V_B) near 0.3 mV and a
+divider loop near 0.4 mV, which means end pairs about four times and
+divider devices about three times the area of attempt 2. The end pair's
+gate loads the line end, whose pole already sets loop_end's margin at
+192 um^2, and the divider's area sets the input-node time constant that
+just meets settling at 200 um^2. Three attempts are on file, so the row
+stays pending with its figure of 0.387 pitch in the product and its best
+figure of 0.336 pitch from attempt 3.
