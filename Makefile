@@ -50,7 +50,7 @@ model: build/model/spot_front.osdi
 
 build/model/spot_front.osdi: model/spot_front.va
 	mkdir -p build/model
-	$(OPENVAF) --deny warnings model/spot_front.va -o $@
+	$(OPENVAF) --deny warnings --target_cpu generic model/spot_front.va -o $@
 
 # records of the model too long for CI, written to doc/records.rst; give
 # CORNER=FILE pairs of fitted parameter files in RECORD_PARAMETERS

@@ -121,13 +121,19 @@ proc flat {level} { lrepeat 16 $level }
 # Run 1: conveyors, core, line ends and divider inputs
 # ---------------------------------------------------------------------------
 
+# Every pattern is run. Flat arrays put every rectifier at its knee, where
+# the clamp of a pixel below the mean shares the difference node, and
+# patterns above 2 uA reach the line's headroom on slow_cold, so neither
+# kind is fitted; the model's error on them is printed as unfitted_split_pitch.
 set patterns {}
+set fitted {}
 
 # each pixel alone
 for {set k 0} {$k < 16} {incr k} {
     set pattern [flat 0.0]
     lset pattern $k 1e-6
     lappend patterns $pattern
+    lappend fitted 1
 }
 
 # pixel 7 through the mean of the others
@@ -135,6 +141,7 @@ foreach level {0.02e-6 0.05e-6 0.2e-6 0.4e-6 0.7e-6} {
     set pattern [flat 0.1e-6]
     lset pattern 7 $level
     lappend patterns $pattern
+    lappend fitted 1
 }
 
 # 15 of 16 lit equally, where the lit taps carry 1/16 of their copies
@@ -142,11 +149,15 @@ foreach level {0.1e-6 0.5e-6 2e-6} dark {0 15 7} {
     set pattern [flat $level]
     lset pattern $dark 0.0
     lappend patterns $pattern
+    lappend fitted [expr {$level <= 2e-6}]
 }
 
-# Flat arrays. Below 0.1 uA every rectifier sits at its knee and the end
-# currents still creep after 80 us, so the dimmest flat level is 0.1 uA.
-foreach level {0.1e-6 0.5e-6 5e-6} { lappend patterns [flat $level] }
+# Flat arrays. Below 0.1 uA the end currents still creep after 80 us, so
+# the dimmest flat level is 0.1 uA.
+foreach level {0.1e-6 0.5e-6 5e-6} {
+    lappend patterns [flat $level]
+    lappend fitted 0
+}
 
 # spots
 foreach {position width level} {
@@ -155,6 +166,7 @@ foreach {position width level} {
     11.20 2.00 1e-6   6.80 2.00 10e-6
 } {
     lappend patterns [spot $position $width $level]
+    lappend fitted [expr {$level <= 2e-6}]
 }
 
 # dim patterns turn their rectifiers on slowly
@@ -194,6 +206,8 @@ wrdata front.txt [join $vectors]
 set rows [read_run front [llength $vectors] $front_stop]
 set conveyor_rows {}
 set front_patterns {}
+set fitted_patterns {}
+set unfitted_patterns {}
 foreach pattern $patterns {late early} [read_times $front_dwells] {
     set now [fit::sample $rows $late]
     set before [fit::sample $rows $early]
@@ -203,10 +217,20 @@ foreach pattern $patterns {late early} [read_times $front_dwells] {
     lassign [lrange $now 48 49] end_a end_b
     set i_a $end_a
     set i_b $end_b
+    # The difference port of a pixel below the mean also carries its clamp
+    # current, so only copies well above the pattern's mean fit the conveyor.
     foreach current $pattern copy $copies mean $means cathode $cathodes {
-        lappend conveyor_rows [list $current $cathode $copy $mean]
+        if {$current > 0 && $current <= 5e-6 && $copy > 1.5*[total $means]/16.0} {
+            lappend conveyor_rows [list $current $cathode $copy $mean]
+        }
     }
-    lappend front_patterns [list $copies [total $means] $i_a $i_b]
+    set entry [list $copies [total $means] $i_a $i_b]
+    lappend front_patterns $entry
+    if {[lindex $fitted [llength $front_patterns]-1]} {
+        lappend fitted_patterns $entry
+    } else {
+        lappend unfitted_patterns $entry
+    }
     set moved 0.0
     foreach a [lrange $now 48 49] b [lrange $before 48 49] {
         set moved [expr {$moved + abs($a - $b)}]
@@ -312,7 +336,7 @@ foreach step $steps dwell $step_dwells flag $timed {
 
 if {[catch {
     set parameters [fit::conveyor $conveyor_rows]
-    set parameters [dict merge $parameters [fit::front $front_patterns]]
+    set parameters [dict merge $parameters [fit::front $fitted_patterns]]
     set parameters [dict merge $parameters [fit::divider $divider_points]]
     set parameters [dict merge $parameters [fit::settle $settle_steps]]
 } message]} {
@@ -325,6 +349,15 @@ dict for {name value} $parameters {
     puts $handle [format ".param %-22s = %.9g" $name $value]
 }
 close $handle
+
+# model's reading error of the end split on the patterns left out of the fit
+set unfitted 0.0
+foreach pattern $unfitted_patterns {
+    lassign $pattern copies mean_total i_a i_b
+    lassign [fit::front_predict $parameters $pattern] model_a model_b
+    set error [expr {abs(16.0*($model_b/($model_a + $model_b) - $i_b/($i_a + $i_b)))}]
+    if {$error > $unfitted} { set unfitted $error }
+}
 
 # ---------------------------------------------------------------------------
 # Position staircases: model at widths 1.00 and 2.00, transistors at 1.00
@@ -374,7 +407,7 @@ proc readings {name} {
 # One compile of the model, for a generic CPU: OpenVAF's default is the
 # host's own instruction set.
 set osdi [file join $dir spot_front.osdi]
-if {[catch {exec openvaf --target_cpu generic [file join $root model spot_front.va] --output $osdi 2>@1} message] || ![file exists $osdi]} {
+if {[catch {exec openvaf --deny warnings --target_cpu generic [file join $root model spot_front.va] --output $osdi 2>@1} message] || ![file exists $osdi]} {
     fail "openvaf: $message"
 }
 
@@ -410,6 +443,7 @@ close $handle
 
 puts [format "agreement_pitch = %.5f" $agreement]
 puts [format "error_w200_pitch = %.5f" $stretch]
+puts [format "unfitted_split_pitch = %.4f" $unfitted]
 puts [format "mean_path_gain = %.5f" [expr {[dict get $parameters mean_gain]*[dict get $parameters mean_copy_ratio]}]]
 dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
