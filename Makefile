@@ -52,10 +52,14 @@ build/model/spot_front.osdi: model/spot_front.va
 	mkdir -p build/model
 	$(OPENVAF) --deny warnings --target_cpu generic model/spot_front.va -o $@
 
-# records of the model too long for CI, written to doc/records.rst; give
-# CORNER=FILE pairs of fitted parameter files in RECORD_PARAMETERS
-RECORD_PARAMETERS ?= ideal=tests/cases/ideal_parameters.spice
-records: model
+# records of the model too long for CI, written to doc/records.rst, from
+# the parameters that the model bench fits at each corner
+MODELRUN = build/signoff/spot.sim.model/spec/model
+RECORD_PARAMETERS ?= typical=$(MODELRUN)/typical/model_parameters.spice \
+    slow_cold=$(MODELRUN)/slow_cold/model_parameters.spice \
+    fast_hot=$(MODELRUN)/fast_hot/model_parameters.spice
+records: model layout
+	-$(SIGNOFF) sim signoff/spot.toml model --corner typical,slow_cold,fast_hot
 	$(TCLSH) scripts/model_records.tcl $(RECORD_PARAMETERS)
 
 test: model

@@ -290,10 +290,81 @@ and the supply current sound.
        three corners, and peak_error_030 reads 0.139 on fast_hot.
      - ratio_divider at the three corners, peak_error_030
 
-5 Not reached by the review
+5 Review of the model plan
+==========================
+
+The plan of the behavioural model (the model notes, sections 2 to 5) was
+reviewed from the specification and that plan alone, before the model was
+written, by working cases through its equations in python3. The reviewer
+found the ideal readings exact (width 1.00 at x = 1.50, 7.50 and 13.50,
+width 2.00 at 2.50 and 12.50), the line weights and end offset separable,
+the units and signs consistent, the divider parameters identifiable over
+the planned grid and the lag well posed. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With one pixel lit, mean_gain and rect_gain enter only as a
+       product. Moving mean_gain from 1.00 to 1.03 with rect_gain refitted
+       changed the end-current sum by 0.04 to 0.07%, below the simulator's
+       tolerance, so the own row on the mean gain would be decided by
+       noise.
+     - blocks model_mean_gain
+     - The first block run adds patterns with 15 of 16 pixels lit, where a
+       3% mean gain error moves the sum by 45%.
+     - tests/model_fit.tcl (front fit recovers both within 1% under noise),
+       model bench at three corners
+   * - 27
+     - The mean-bus copy ratio appeared in no equation, so a fault in the
+       conveyor's mean copy moved the transistors by up to 0.025 pitch at
+       width 1.00 while the model did not move.
+     - hides the model fault
+     - The mean is g_mean times r_mean times the mean of the copies, and
+       the own row holds their product (mean_path_gain).
+     - fault missing_mean_unit: mean_path_gain 0.499 at typical, fails
+       model_mean_gain
+   * - 28
+     - The specification asks for agreement over the width-1.00 sweep,
+       and spots are swept across the array. The model is most sensitive
+       outside x = 1.50 to 13.50 (rect_leak of 0.5 nA moves the reading
+       0.153 pitch there, 0.102 inside).
+     - scope
+     - None. Every static sweep steps x from 1.50 to 13.50 (elevon-spot
+       architecture, section 5), and agreement_pitch is taken over that
+       sweep, as the model notes state. make records runs the model alone
+       from x = 0 to 15.
+     - model bench, doc/records.rst
+   * - 29
+     - The planned block runs stopped at 0.5 uA of end current and 5 uA
+       of pixel current, while the records reach 20 uA, and a gain linear
+       in ln S cannot fall at both ends of the range.
+     - costs the records
+     - The runs reach 20 uA of pixel current and 10 uA of end-current sum,
+       and the log-ratio gain is quadratic in ln S. The front fit leaves
+       out flat arrays and patterns above 2 uA, which the model does not
+       hold (the line's headroom on slow_cold), and prints its error on
+       them as unfitted_split_pitch; the divider fit starts at 0.15 uA of
+       sum, below which its leakage at 105 C takes over.
+     - model bench (unfitted_split_pitch at three corners), doc/records.rst
+   * - 30
+     - The plan did not say how a 10% to 90% time becomes the lag's time
+       constant; taken as tau, the model would settle 2.2 times too slowly.
+     - costs the settling record
+     - tau = (t90 - t10)/ln 9.
+     - tests/model_fit.tcl (exact exponentials), model test of the
+       10-90% time against ln 9 tau
+
+6 Not reached by the review
 ===========================
 
 The review did not reach the op amp input range and stability with the
 resistor body capacitance on fb, V_END against the end device's V_SG on the
-slow_cold corner, rectifier leakage at 105 C, the layout and the model fit.
+slow_cold corner, rectifier leakage at 105 C and the layout.
 These are left to the benches listed in the datasheet and to the next review.

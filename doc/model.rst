@@ -138,18 +138,36 @@ model bench's figures, and comes from one block run at the corner.
 The block runs are decks written by the model bench. They include
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, drive the inputs from ideal sources
 through staircases, and keep the neighbouring blocks in place where they set
-a node's voltage. The first run holds the 16 conveyors, the core, both line
-ends and the divider's inputs. Its pixel currents come from sinks on the
-cathodes, and zero-volt sources read every copy, the mean-bus copies and the
-two end currents. Its patterns are one pixel lit at a time, one pixel swept
+a node's voltage.
+
+The first run holds the 16 conveyors with the photodiode capacitance on
+each cathode, the core, both line ends and the divider's inputs. Its pixel
+currents come from sinks on the cathodes, and zero-volt sources read every
+difference-port current, every mean-bus copy and the two end currents. It
+runs with Gear integration, because under the trapezoidal rule the copies
+of a fully lit pixel alternate by about 1% from one time step to the next
+on slow_cold. Its patterns are one pixel lit at a time, one pixel swept
 through the mean of the others, 15 of the 16 pixels lit equally (which
 separates mean_gain from rect_gain, since the lit taps then carry 1/16 of
 their copies at unit mean gain), flat arrays, and Gaussian spots of widths
-0.30 to 2.00 at 0.1 to 20 uA. The second run holds the divider, the three op
-amps and the scale network, with the end currents from sources over ratios
-0.03 to 0.97 and sums of 5 nA to 10 uA. The third is the same circuit with
-steps of I_B at two sums. Together they cover the currents of the long
-records.
+0.30 to 2.00 at 0.1 to 20 uA. Each pattern dwells 60 us (120 us when no
+pixel exceeds 0.2 uA), and a pattern whose end currents still move by more
+than 0.2% in the last 3 us stops the bench.
+
+Two kinds of pattern are run but not fitted, and the model's error on them
+is printed as unfitted_split_pitch. Flat arrays put every rectifier at its
+knee, where the clamp of a pixel below the mean shares the difference node,
+and patterns above 2 uA reach the line's headroom on slow_cold. The
+difference port of a pixel below the mean carries its clamp current as well
+as its copy, so the conveyor is fitted only on copies above 1.5 times the
+pattern's mean and at most 5 uA.
+
+The second run holds the divider, the three op amps and the scale network,
+with the end currents from sources over ratios 0.03 to 0.97 and sums of
+0.15 to 10 uA. Below 0.15 uA of sum the divider's leakage at 105 C takes
+over (a ratio of 0.5 read 0.43 at 0.05 uA on fast_hot), which the model
+does not hold. The third run is the same circuit with steps of I_B between
+shares of 0.25 and 0.75 at sums of 0.15 and 1.5 uA.
 
 4 Model bench
 =============
@@ -158,9 +176,9 @@ The model bench is one command bench in signoff/spot.toml. Its cell list
 holds every leaf block, so that its transistor sweep runs the same netlist
 as the peak rows. At each corner it makes the block runs, fits the
 parameters (scripts/model_fit.tcl, whose procedures carry their own tests),
-compiles model/spot_front.va once with OpenVAF, runs the width-1.00 and
-width-2.00 position staircases on the model and the width-1.00 staircase on
-the transistors, and prints these figures:
+compiles model/spot_front.va once with OpenVAF for a generic CPU, runs the
+width-1.00 and width-2.00 position staircases on the model and the
+width-1.00 staircase on the transistors, and prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +190,10 @@ the transistors, and prints these figures:
      - largest |x_est(model) − x_est(transistors)| over the width-1.00 sweep, which steps x from 1.50 to 13.50 like every static sweep
    * - error_w200_pitch
      - largest |x_est(model) − x|, width 2.00, x from 2.50 to 12.50
+   * - unfitted_split_pitch
+     - largest reading error of the model's end split on the patterns left out of the fit
+   * - mean_path_gain
+     - mean_gain times mean_copy_ratio, held by the project's row model_mean_gain
    * - each parameter of section 3
      - the fitted value
 
