@@ -356,3 +356,17 @@ stated.
      - Not merged. The pairs stay at 24/4, loop_end keeps 56.7 deg, and the
        mismatch row stays pending at 0.387 pitch with three attempts on
        file (the mismatch budget, section 3).
+   * - unit-current loop at the crossings
+     - After the op amps took 128/4 input pairs and 0.25 pF lead
+       capacitors, make crossings read loop_reference at 43.1 deg (ss, RC
+       low) and 43.9 deg (ff, 1.98 V, -40 C) and loop_output at 42.5 deg
+       (ss, RC low), with op amp 1 integrating through R/2 + R/2. Smaller
+       lead capacitors on the output resistors (0.24 and 0.34 pF) raised
+       loop_reference to 48.7 deg but left loop_output at 22 deg on ff at
+       1.98 V, a larger Miller capacitor cut loop_reference to 35 deg, and
+       a resistor in series with the 20 pF integrator lost the operating
+       point on slow_cold.
+     - R in series with op amp 1's input instead of R/2 lowers the unit
+       loop's crossover to 0.11 to 0.14 MHz at typical: loop_reference
+       56.9 deg and loop_output 53.7 deg at the least crossing, start-up
+       15.75 us on slow_cold.
