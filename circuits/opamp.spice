@@ -16,8 +16,10 @@ xbp     pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  
 * Input stage
 * ---------------------------------------------------------------------------
 
-* tail, 4 units
-xtail   st     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58
+* tail, 8 units, 8 uA
+* With 4 uA the output loops were slow enough that the unit-current loop
+* through op amp 1 kept only 43 deg at ss with RC low.
+xtail   st     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16  l=4   ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * Low-threshold PMOS pair, so the tail keeps 0.3 V at 1.62 V with inputs at
 * 0.5 V; a pfet_01v8 pair puts its source above vdd on slow_cold. The kit
@@ -35,11 +37,11 @@ xld2    d2     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=16  l=4   ad=4.64  
 * Output stage
 * ---------------------------------------------------------------------------
 
-* 8 uA; W/L four times the load's, so no systematic offset. The driver is
+* 16 uA; W/L four times the load's, so no systematic offset. The driver is
 * wide so that it stays near weak inversion with the output 10 mV above vss,
 * where a narrow one lost all loop gain at 25 nA of I_p.
 xdrv    out    d2     vss    vss  sky130_fd_pr__nfet_01v8  w=64  l=4   ad=18.56 as=18.56 pd=128.58  ps=128.58
-xsrc    out    pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16  l=4   ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsrc    out    pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=32  l=4   ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * Miller capacitor with nulling resistor near 1/gm of the driver
 xcc     cz     out                sky130_fd_pr__cap_mim_m3_1  w=22  l=22

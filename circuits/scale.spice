@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * Eight equal resistors R = 400 kOhm, each four series res_high_po units
 * (w = 1.41 um, l = 433 um, 100 kOhm at 27 C). Units of one resistor are
-* separate instances, so each resistor draws its own mismatch. Four more
-* units form R in series with op amp 1's input.
+* separate instances, so each resistor draws its own mismatch. Two more
+* units form R/2 in series with op amp 1's input.
 .subckt spot_scale vref mid fb out fb2 out2 sum tail vss
 
 * vref to mid
@@ -55,11 +55,9 @@ xout2_sum_2  out2_sum_a   out2_sum_b   vss sky130_fd_pr__res_high_po w=1.41 l=43
 xout2_sum_3  out2_sum_b   out2_sum_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
 xout2_sum_4  out2_sum_c   average      vss sky130_fd_pr__res_high_po w=1.41 l=433
 
-* average to sum, R in series with op amp 1's input
-xaverage_1  average      average_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xaverage_2  average_a    average_b    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xaverage_3  average_b    average_c    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xaverage_4  average_c    sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
+* average to sum, R/2 in series with op amp 1's input
+xaverage_1   average      average_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
+xaverage_2   average_a    sum          vss sky130_fd_pr__res_high_po w=1.41 l=433
 
 * Lead capacitors across the two feedback resistors. The resistor
 * parasitics, the divider drain and the op amp gate leave about 0.4 pF on
@@ -69,13 +67,10 @@ xcf   out   fb   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcf2  out2  fb2  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * unit-current servo
-* Op amp 1 integrates on this capacitor through R/2 + R, so the loop
-* crosses over near gm/(3*Ci) of the divider tail, 0.11 to 0.14 MHz at
-* typical. With R/2 in series it crossed near 0.3 MHz, and once the op
-* amps' larger input pairs and lead capacitors had lowered the output
-* loops' bandwidth it kept 43 deg at ss with RC low and 44 deg at ff,
-* 1.98 V, -40 C. Six units gave 64 deg there but 18.1 us of start-up on
-* slow_cold.
+* Op amp 1 integrates on this capacitor through R/2 + R/2, so the loop
+* crosses over near gm/(2*Ci) of the divider tail, about 0.2 MHz. Without
+* the series R/2 it crossed near 0.4 MHz, where the lead capacitors' pole
+* (R*Cf, 0.8 MHz) left 38 deg of margin.
 xci  tail  sum  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends

@@ -360,13 +360,15 @@ stated.
      - After the op amps took 128/4 input pairs and 0.25 pF lead
        capacitors, make crossings read loop_reference at 43.1 deg (ss, RC
        low) and 43.9 deg (ff, 1.98 V, -40 C) and loop_output at 42.5 deg
-       (ss, RC low), with op amp 1 integrating through R/2 + R/2. Smaller
-       lead capacitors on the output resistors (0.24 and 0.34 pF) raised
-       loop_reference to 48.7 deg but left loop_output at 22 deg on ff at
-       1.98 V, a larger Miller capacitor cut loop_reference to 35 deg, and
-       a resistor in series with the 20 pF integrator lost the operating
-       point on slow_cold.
-     - R in series with op amp 1's input instead of R/2 lowers the unit
-       loop's crossover to 0.11 to 0.14 MHz at typical: loop_reference
-       56.9 deg and loop_output 53.7 deg at the least crossing, start-up
-       15.75 us on slow_cold.
+       (ss, RC low). Smaller lead capacitors on the output resistors (0.24
+       and 0.34 pF) raised loop_reference to 48.7 deg but left loop_output
+       at 22 deg on ff at 1.98 V, a larger Miller capacitor cut
+       loop_reference to 35 deg, and a resistor in series with the 20 pF
+       integrator lost the operating point on slow_cold. R in series with
+       op amp 1's input instead of R/2 gave 56.9 deg, but the slower unit
+       loop took settling on slow_cold from 4.97 to 5.19 us in the
+       sign-off run of the clean clone (5.13 us with 3R/4).
+     - Each op amp runs at twice the current (8 uA tail, 16 uA output),
+       with R/2 in series as before: loop_reference 52.4 deg and
+       loop_output 61.9 deg at the least crossing, settling 4.97 us and
+       start-up 13.7 us on slow_cold.

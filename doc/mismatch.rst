@@ -146,6 +146,11 @@ The attempts changed these parts:
        resistance in place of 100 kohm gave 39.6 and 12.2 deg. It is
        recorded and not merged.
 
+After the attempts the op amps were run at twice their current to hold
+the unit-current loop's margin at the crossings (the design failure notes).
+offset_opamp then reads 0.80 mV sigma (30 samples), so the op amps' share
+is unchanged.
+
 4 Outcome
 =========
 

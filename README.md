@@ -100,7 +100,7 @@ extraction in every sign-off run; spot_front holds wiring only.
 | spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more with a 24/4 NMOS pair and low-threshold loads over 150 kohm |
 | spot_divider | nfet_01v8 translinear divider, each loop device two 400/0.25 units (200 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 12 kohm at 15 uA plus the input sum |
 | spot_opamp | Two-stage Miller amplifier with a 128/4 low-threshold PMOS input pair and 0.25 pF from output to inverting input, three instances |
-| spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its input resistor R |
+| spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor |
 | spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from an nfet diode and 225 kohm at 2 uA |
 
 The first cut departs from the plan in several places, each recorded with
