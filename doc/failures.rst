@@ -218,8 +218,8 @@ stated.
        clamp added, schematic) read 0.216, 0.212 and 0.250. Attempt 3
        (stacked rectifier, core drawn and extracted) read 0.216, 0.212 and
        0.250 in the sign-off run of 2026-12-23 on a clean clone. With the
-       divider at 400/0.25 and k = 2 the peak bench reads 0.189, 0.162 and
-       0.237 (core extracted).
+       divider at 400/0.25 and k = 2 the sign-off run on a clean clone reads
+       0.187, 0.161 and 0.235 (core extracted).
      - None: the row stays pending as out of reach, with its best figure.
        From x = 2.00 to 13.00 the project's own row peak_centre_200 holds.
    * - line-end reference

@@ -149,7 +149,7 @@ The attempts changed these parts:
 After the attempts the op amps were run at twice their current to hold
 the unit-current loop's margin at the crossings (the design failure notes).
 offset_opamp then reads 0.80 mV sigma (30 samples), so the op amps' share
-is unchanged.
+is unchanged, and the sign-off run on a clean clone reads 0.386 pitch.
 
 4 Outcome
 =========
@@ -161,5 +161,6 @@ divider devices about three times the area of attempt 2. The end pair's
 gate loads the line end, whose pole already sets loop_end's margin at
 192 um^2, and the divider's area sets the input-node time constant that
 just meets settling at 200 um^2. Three attempts are on file, so the row
-stays pending with its figure of 0.387 pitch in the product and its best
-figure of 0.336 pitch from attempt 3.
+stays pending with its figure of 0.386 pitch in the product (sign-off run
+on a clean clone, op amps at twice the current) and its best figure of
+0.336 pitch from attempt 3.

@@ -20,10 +20,10 @@ branch.
 
 ```
  pd0..pd15     16 x conveyor         core                          divider and output
- photodiode -->[regulated cascode]--I/4--> mean bus -->[subtractor 16:1]
- cathodes                        --I/4--> diff k <-- mean/4
+ photodiode -->[regulated cascode]--I/2--> mean bus -->[subtractor 16:1]
+ cathodes                        --I/2--> diff k <-- mean/2
                                             |
-                                     [rectifier k] --(I_k - mean)+/4--> tap k of [res_high_po line]
+                                     [rectifier k] --(I_k - mean)+/2--> tap k of [res_high_po line]
                                                                   end_a |                | end_b
                                                                [end conveyor]    [end conveyor]
                                                                    I_A |                | I_B
@@ -45,25 +45,25 @@ name.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| peak_error_030 (pitch) | ≤ 0.15 | 0.138 | 0.149 | 0.241 | pending, fast_hot |
-| peak_error_050 (pitch) | ≤ 0.15 | 0.079 | 0.084 | 0.145 | met |
-| peak_error_100 (pitch) | ≤ 0.15 | 0.033 | 0.031 | 0.080 | met |
-| peak_error_200 (pitch) | ≤ 0.15 | 0.216 | 0.212 | 0.250 | pending, out of reach (algorithm alone 0.192) |
-| peak_centre_200, x = 2.00 to 13.00 (pitch) | ≤ 0.15 | 0.079 | 0.075 | 0.111 | met |
-| shift (pitch) | ≤ 0.05 | 0.047 | - | - | met |
-| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 1.075 | - | - | pending |
-| settling (us) | ≤ 5 | - | 6.71 | - | pending |
-| supply_current (uA) | ≤ 400 | 149.6 | - | - | met |
-| function_typical (pitch) | ≤ 0.15 | 0.030 | - | - | met |
-| function (pitch) | ≤ 0.15 | 0.030 | 0.028 | 0.077 | met |
+| peak_error_030 (pitch) | ≤ 0.15 | 0.102 | 0.097 | 0.137 | met |
+| peak_error_050 (pitch) | ≤ 0.15 | 0.048 | 0.057 | 0.087 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.007 | 0.031 | 0.050 | met |
+| peak_error_200 (pitch) | ≤ 0.15 | 0.187 | 0.161 | 0.235 | pending, out of reach (algorithm alone 0.192) |
+| peak_centre_200, x = 2.00 to 13.00 (pitch) | ≤ 0.15 | 0.051 | 0.053 | 0.100 | met |
+| shift (pitch) | ≤ 0.05 | 0.046 | - | - | met |
+| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.386 | - | - | pending, three attempts |
+| settling (us) | ≤ 5 | - | 4.97 | - | met |
+| supply_current (uA) | ≤ 400 | 205.0 | - | - | met |
+| function_typical (pitch) | ≤ 0.15 | 0.005 | - | - | met |
+| function (pitch) | ≤ 0.15 | 0.005 | 0.026 | 0.045 | met |
 | mean_gain, core alone | 0.97 to 1.03 | 1.001 | 1.003 | 0.997 | met |
 | stability_conveyor (deg) | ≥ 45 | 75.5 | 82.5 | 69.3 | met |
-| stability_end (deg) | ≥ 45 | 86.0 | 88.8 | 73.5 | met |
-| line-end amplifier gain, least (dB) | ≥ 66 by design | 80.7 | 78.1 | 79.7 | met |
-| stability_divider (deg) | ≥ 45 | 71.2 | 72.0 | 72.1 | met |
-| stability_reference (deg) | ≥ 45 | 59.0 | 55.5 | 62.0 | met |
-| stability_output (deg) | ≥ 45 | 61.7 | 64.7 | 57.1 | met |
-| startup (us) | ≤ 20 | 12.5 | 16.7 | 12.9 | met |
+| stability_end (deg) | ≥ 45 | 75.5 | 81.3 | 56.7 | met |
+| line-end amplifier gain, least (dB) | ≥ 66 by design | 86.3 | 82.2 | 85.7 | met |
+| stability_divider (deg) | ≥ 45 | 72.2 | 73.1 | 72.7 | met |
+| stability_reference (deg) | ≥ 45 | 57.7 | 54.3 | 61.0 | met |
+| stability_output (deg) | ≥ 45 | 68.1 | 74.2 | 61.9 | met |
+| startup (us) | ≤ 20 | 13.5 | 13.7 | 13.0 | met |
 | model_agreement (pitch) | ≤ 0.03 | - | - | - | pending, no model yet |
 | model_stretch (pitch, stretch) | ≤ 0.05 | - | - | - | not measured, no model yet |
 
@@ -76,8 +76,7 @@ conveyors 1 and 2 swapped in the front wiring) fails function_typical, and
 the planted layout fault (the mean bus cut one column short) fails LVS.
 Every open item, with its reason, is in signoff/pending. The mismatch
 budget is in doc/mismatch.rst, and the runs at the crossings of the
-specification's ranges, all met on the first-cut circuit, in
-doc/crossings.rst.
+specification's ranges, all met, in doc/crossings.rst.
 
 The plot below shows the reading error against spot position at typical
 for the four widths, core extracted, made by `make plots`.
