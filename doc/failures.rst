@@ -218,8 +218,8 @@ stated.
        clamp added, schematic) read 0.216, 0.212 and 0.250. Attempt 3
        (stacked rectifier, core drawn and extracted) read 0.216, 0.212 and
        0.250 in the sign-off run of 2026-12-23 on a clean clone. With the
-       divider at 400/0.25 and k = 2 the peak bench reads 0.189, 0.162 and
-       0.237 (core extracted).
+       divider at 400/0.25 and k = 2 the sign-off run on a clean clone reads
+       0.187, 0.161 and 0.235 (core extracted).
      - None: the row stays pending as out of reach, with its best figure.
        From x = 2.00 to 13.00 the project's own row peak_centre_200 holds.
    * - line-end reference
@@ -356,3 +356,19 @@ stated.
      - Not merged. The pairs stay at 24/4, loop_end keeps 56.7 deg, and the
        mismatch row stays pending at 0.387 pitch with three attempts on
        file (the mismatch budget, section 3).
+   * - unit-current loop at the crossings
+     - After the op amps took 128/4 input pairs and 0.25 pF lead
+       capacitors, make crossings read loop_reference at 43.1 deg (ss, RC
+       low) and 43.9 deg (ff, 1.98 V, -40 C) and loop_output at 42.5 deg
+       (ss, RC low). Smaller lead capacitors on the output resistors (0.24
+       and 0.34 pF) raised loop_reference to 48.7 deg but left loop_output
+       at 22 deg on ff at 1.98 V, a larger Miller capacitor cut
+       loop_reference to 35 deg, and a resistor in series with the 20 pF
+       integrator lost the operating point on slow_cold. R in series with
+       op amp 1's input instead of R/2 gave 56.9 deg, but the slower unit
+       loop took settling on slow_cold from 4.97 to 5.19 us in the
+       sign-off run of the clean clone (5.13 us with 3R/4).
+     - Each op amp runs at twice the current (8 uA tail, 16 uA output),
+       with R/2 in series as before: loop_reference 52.4 deg and
+       loop_output 61.9 deg at the least crossing, settling 4.97 us and
+       start-up 13.7 us on slow_cold.
