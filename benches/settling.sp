@@ -32,6 +32,9 @@ else
     let xest = 16*v(vout)/v(vref) - 0.5
     let worst = 0
     let unsettled = 0
+    let number = 0*time
+    let since = 0*time
+    let deviation = 0*time
     let step = 0
     while step lt 6
       let start = 5e-6 + step*30e-6
@@ -51,6 +54,12 @@ else
       if settle gt worst
         let worst = settle
       end
+
+      * step number, time since the step and x_est - final, for the plots
+      let inside = (time gt start)*(time lt stop)
+      let number = number + (step + 1)*inside
+      let since = since + (time - start)*inside
+      let deviation = deviation + (xest - final)*inside
       let step = step + 1
     end
 
@@ -60,6 +69,11 @@ else
     else
       echo "settling: $&unsettled step(s) did not settle within 30 us, no figure"
     end
+
+    * step file for the plots: time, step (0 between steps), time since
+    * the step, x_est - final, x
+    set wr_singlescale
+    wrdata settling_steps.txt number since deviation v(pos)
   end
 end
 .endc

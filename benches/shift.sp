@@ -66,5 +66,19 @@ if levels = 5 & unsettled = 0
 else
   echo "shift: $&levels of 5 staircases ran, $&unsettled point(s) unsettled, no figure"
 end
+
+* sweep file for the plots: x, then x_est at 0.5, 1, 2, 5 and 10 uA
+if levels = 5
+  setplot new
+  let position = 1.5 + 0.25*vector(points)
+  setscale position
+  let column = 1
+  foreach sweep $sweeps
+    let reading$&column = {$sweep}.reading
+    let column = column + 1
+  end
+  set wr_singlescale
+  wrdata shift_sweep.txt reading1 reading2 reading3 reading4 reading5
+end
 .endc
 .end
