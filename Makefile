@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo plots crossings layout layout-plot test signoff pending check clean
+.PHONY: all demo plots plot-peak plot-shift plot-settling crossings layout layout-plot test signoff pending check clean
 
 all: check
 
@@ -21,15 +21,39 @@ demo: layout
 	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=1.00 --samples 0
 	$(TCLSH) scripts/table.tcl $(PEAKRUN)/typical_width_1.0/peak_sweep.txt
 
-# peak error against position at typical for the four widths, as committed
-# in doc/peak_error_typical.png
-plots: layout-plot
-	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=0.30,0.50,1.00,2.00 --samples 0
-	$(TCLSH) scripts/plot.tcl doc/peak_error_typical.png \
-	    "width 0.30=$(PEAKRUN)/typical_width_0.3/peak_sweep.txt" \
-	    "width 0.50=$(PEAKRUN)/typical_width_0.5/peak_sweep.txt" \
-	    "width 1.00=$(PEAKRUN)/typical_width_1.0/peak_sweep.txt" \
-	    "width 2.00=$(PEAKRUN)/typical_width_2.0/peak_sweep.txt"
+# datasheet curves, as committed in doc/, each run held to the corners,
+# widths and samples that its curve reads. A missed row does not stop these
+# targets, but a missing or garbled data file does, before doc/ is touched.
+# Each run's folder is removed first, so that a run that never starts
+# leaves no old data behind. The two peak runs share one folder, so each
+# curve is drawn before the next run. make -j3 plots runs the three benches
+# side by side.
+PLOT_CORNERS     := typical,slow_cold,fast_hot
+PLOT_WIDTHS      := 0.30,0.50,1.00,2.00
+MISMATCH_WIDTH   := 0.50
+MISMATCH_SAMPLES := 30
+SHIFTRUN         := build/signoff/spot.sim.shift/spec/shift
+SETTLINGRUN      := build/signoff/spot.sim.settling/spec/settling
+plots: layout-plot plot-peak plot-shift plot-settling
+	cp build/plot/peak_error.png build/plot/mismatch.png build/plot/shift.png build/plot/settling.png doc/
+
+plot-peak: layout
+	rm -rf build/signoff/spot.sim.peak
+	-$(SIGNOFF) sim signoff/spot.toml peak --corner $(PLOT_CORNERS) --at width=$(PLOT_WIDTHS) --samples 0
+	$(TCLSH) scripts/plot.tcl peak_error build/plot/peak_error.png $(PEAKRUN) $(PLOT_CORNERS) $(PLOT_WIDTHS)
+	rm -rf build/signoff/spot.sim.peak
+	-$(SIGNOFF) sim signoff/spot.toml peak --corner typical --at width=$(MISMATCH_WIDTH) --samples $(MISMATCH_SAMPLES)
+	$(TCLSH) scripts/plot.tcl mismatch build/plot/mismatch.png $(PEAKRUN) $(MISMATCH_WIDTH) $(MISMATCH_SAMPLES)
+
+plot-shift: layout
+	rm -rf build/signoff/spot.sim.shift
+	-$(SIGNOFF) sim signoff/spot.toml shift --corner typical --samples 0
+	$(TCLSH) scripts/plot.tcl shift build/plot/shift.png $(SHIFTRUN)/typical/shift_sweep.txt
+
+plot-settling: layout
+	rm -rf build/signoff/spot.sim.settling
+	-$(SIGNOFF) sim signoff/spot.toml settling --corner slow_cold --samples 0
+	$(TCLSH) scripts/plot.tcl settling build/plot/settling.png $(SETTLINGRUN)/slow_cold/settling_steps.txt
 
 # each block's shortest bench at the crossings of the ranges, outside CI;
 # a missed row is recorded in the table, a bench that gives no figure is not

@@ -1,65 +1,431 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# plot.tcl  reading error against position, drawn by gnuplot
+# plot.tcl  datasheet curves from bench runs, drawn by gnuplot
 # ---------------------------------------------------------------------------
-#
-# tclsh scripts/plot.tcl OUT.png LABEL=FILE [LABEL=FILE ...]
-#
-# Each FILE holds the "x x_est" columns that the peak bench writes. The
-# error x_est - x is drawn against x, one line a file, with LABEL in the
-# legend. A missing or garbled file stops the plot with exit 1.
+
+set usage "usage: plot.tcl peak_error OUT.png RUNS CORNERS WIDTHS
+       plot.tcl mismatch   OUT.png RUNS WIDTH SAMPLES
+       plot.tcl shift      OUT.png SWEEP_FILE
+       plot.tcl settling   OUT.png STEP_FILE"
+
+set view "core extracted, other blocks schematic"
+set colours {#0072b2 #d55e00 #009e73 #cc79a7 #e69f00 #56b4e9}
+
+# Columns of the shift bench's sweep file after x, in the bench's order
+set shift_levels {0.5 1 2 5 10}
 
 proc fail {message} {
     puts stderr "plot: $message"
     exit 1
 }
 
-if {[llength $argv] < 2} { fail "usage: plot.tcl OUT.png LABEL=FILE ..." }
-set output [lindex $argv 0]
-set work [file join build plot]
-file mkdir $work
-
 # ------------------------------------------------------------------ data
-set curves {}
-set index 0
-foreach pair [lrange $argv 1 end] {
-    if {![regexp {^([^=]+)=(.+)$} $pair -> label path]} { fail "not LABEL=FILE: $pair" }
-    if {![file readable $path]} { fail "no sweep file $path" }
+
+# Every line of the file must hold exactly $columns numbers, so a garbled
+# or truncated run stops the plot instead of drawing part of a curve.
+proc read_table {path columns} {
+    if {![file readable $path]} { fail "no data file $path" }
     set handle [open $path]
+    set text [read $handle]
+    close $handle
+
     set rows {}
-    foreach line [split [read $handle] \n] {
+    foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
-        lassign $fields x xest
-        if {![string is double -strict $x] || ![string is double -strict $xest]} {
-            close $handle
-            fail "$path: not numeric: $line"
+        if {[llength $fields] != $columns} { fail "$path: expected $columns columns: $line" }
+        foreach field $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                fail "$path: not a finite number: $line"
+            }
         }
-        lappend rows "$x [expr {$xest - $x}]"
+        lappend rows $fields
     }
-    close $handle
     if {[llength $rows] == 0} { fail "$path holds no rows" }
-    set data [file join $work curve$index.dat]
-    set handle [open $data w]
-    puts $handle [join $rows \n]
-    close $handle
-    lappend curves "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.5 title '$label'"
-    incr index
+    return $rows
 }
 
-# ------------------------------------------------------------------ plot
-set script [file join $work error.gp]
-set handle [open $script w]
-puts $handle "set terminal pngcairo size 720,400 font 'sans,10'
+# A sweep must run over the whole staircase, x = 1.50 to 13.50, which a
+# run cut short does not.
+proc check_span {path rows} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {abs($first - 1.5) > 1e-6 || abs($last - 13.5) > 1e-6} {
+        fail "$path: x runs from $first to $last, not 1.50 to 13.50"
+    }
+}
+
+# {x error} pairs of a peak sweep, held to the positions given
+proc read_sweep {path {positions {}}} {
+    set rows [read_table $path 2]
+    check_span $path $rows
+    set pairs {}
+    foreach row $rows {
+        lassign $row x xest
+        lappend pairs [list $x [expr {$xest - $x}]]
+    }
+    if {[llength $positions] == 0} { return $pairs }
+
+    if {[llength $pairs] != [llength $positions]} {
+        fail "$path: [llength $pairs] points, expected [llength $positions]"
+    }
+    foreach pair $pairs x $positions {
+        if {abs([lindex $pair 0] - $x) > 1e-6} { fail "$path: x = [lindex $pair 0], expected $x" }
+    }
+    return $pairs
+}
+
+proc positions_of {pairs} {
+    set result {}
+    foreach pair $pairs { lappend result [lindex $pair 0] }
+    return $result
+}
+
+proc largest_error {pairs} {
+    set largest 0.0
+    foreach pair $pairs { set largest [expr {max($largest, abs([lindex $pair 1]))}] }
+    return $largest
+}
+
+# signoff names a run CORNER_width_W, W printed as a float (0.3, 1.0)
+proc run_folder {runs corner width {sample 0}} {
+    set folder [file join $runs ${corner}_width_[expr {double($width)}]]
+    if {$sample > 0} { append folder _sample_$sample }
+    return $folder
+}
+
+proc write_data {name lines} {
+    global work
+    set path [file join $work $name]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# ------------------------------------------------------------------ gnuplot
+
+proc draw {name output sources body} {
+    global work
+    set script [file join $work $name.gp]
+    set handle [open $script w]
+    puts $handle "# $name.gp, generated by scripts/plot.tcl from
+#   [join $sources "\n#   "]
+set terminal pngcairo size 640,400 font 'sans,9' noenhanced
 set output '$output'
+set grid linecolor 'gray85'
+set border linecolor 'gray30'
+$body"
+    close $handle
+
+    if {[catch {exec gnuplot $script 2>@1} message]} {
+        file delete $output
+        fail "gnuplot: $message"
+    }
+    if {![file exists $output] || [file size $output] == 0} { fail "gnuplot drew no $output" }
+}
+
+# A key below the axes gets no room under the x label from gnuplot, so the
+# bottom margin is set from its number of rows.
+proc key_below {rows} {
+    return "set key below horizontal maxrows $rows samplen 3
+set bmargin [expr {4 + $rows}]"
+}
+
+proc title {words} {
+    global view
+    return "\"$words\\n$view\""
+}
+
+# ------------------------------------------------------------------ peak error
+
+# One panel a width, typical line over a band from the least to the largest
+# error of the corners at each x
+proc plot_peak_error {output runs corners widths} {
+    global colours
+    set corners [split $corners ,]
+    set widths [split $widths ,]
+    if {[lindex $corners 0] ne "typical"} { fail "the first corner must be typical" }
+
+    set sources {}
+    set positions {}
+    set extent 0.2
+    set datas {}
+    foreach width $widths {
+        set sweeps {}
+        foreach corner $corners {
+            set path [file join [run_folder $runs $corner $width] peak_sweep.txt]
+            set pairs [read_sweep $path $positions]
+            if {[llength $positions] == 0} { set positions [positions_of $pairs] }
+            lappend sweeps $pairs
+            lappend sources $path
+        }
+
+        set lines {}
+        for {set point 0} {$point < [llength $positions]} {incr point} {
+            set errors {}
+            foreach pairs $sweeps { lappend errors [lindex $pairs $point 1] }
+            set least [tcl::mathfunc::min {*}$errors]
+            set most [tcl::mathfunc::max {*}$errors]
+            lappend lines [format "%.4f %.6f %.6f %.6f" [lindex $positions $point] [lindex $errors 0] $least $most]
+            set extent [expr {max($extent, abs($least), abs($most))}]
+        }
+        lappend datas [write_data peak_error_$width.dat $lines]
+    }
+    set extent [expr {0.05*ceil($extent/0.05 + 0.2)}]
+
+    # panels placed by their margins, then a strip that holds the key
+    set colour [lindex $colours 0]
+    set count [llength $widths]
+    set columns 2
+    set rows [expr {($count + $columns - 1)/$columns}]
+    set gap 0.09
+    set height [expr {(0.61 - ($rows - 1)*$gap)/$rows}]
+    set panels {}
+    set index 0
+    foreach width $widths data $datas {
+        set column [expr {$index % $columns}]
+        set row [expr {$index / $columns}]
+        set left [expr {0.1 + $column*0.46}]
+        set top [expr {0.85 - $row*($height + $gap)}]
+        set bottom [expr {$index >= $count - $columns}]
+        set curves [list \
+            "'$data' using 1:3:4 with filledcurves fillcolor '$colour' fillstyle solid 0.25 noborder" \
+            "'' using 1:2 with lines linewidth 1.4 linecolor '$colour'" \
+            "0.15 with lines dashtype 2 linewidth 1.2 linecolor 'black'" \
+            "-0.15 with lines dashtype 2 linewidth 1.2 linecolor 'black'"]
+        lappend panels "set lmargin at screen $left
+set rmargin at screen [expr {$left + 0.41}]
+set tmargin at screen $top
+set bmargin at screen [expr {$top - $height}]
+set title 'width $width' offset 0,-0.6
+set format x '[expr {$bottom ? {%g} : {}}]'
+set xlabel '[expr {$bottom ? {spot position x (pitch)} : {}}]'
+set format y '[expr {$column == 0 ? {%g} : {}}]'
+set ylabel '[expr {$column == 0 ? {x_est - x (pitch)} : {}}]'
+plot [join $curves ", \\\n     "]"
+        incr index
+    }
+
+    draw peak_error $output $sources "
+set grid noxtics
+set multiplot title [title "Reading error, peak bench, 1 uA, typical with the spread over [join $corners {, }]"]
+unset key
+set xrange \[1.5:13.5\]
+set xtics 2
+set yrange \[-$extent:$extent\]
+set ytics 0.1
+[join $panels \n]
+
+# key
+unset title
+unset border
+unset tics
+unset grid
+unset xlabel
+unset ylabel
+set lmargin at screen 0.1
+set rmargin at screen 0.98
+set tmargin at screen 0.07
+set bmargin at screen 0.01
+# The curves lie below the strip's y range, so only their key shows.
+set key center center horizontal samplen 3
+set yrange \[0:1\]
+plot -1 with filledcurves y1=-2 fillcolor '$colour' fillstyle solid 0.25 noborder title 'corner spread', \\
+     -1 with lines linewidth 1.4 linecolor '$colour' title 'typical', \\
+     -1 with lines dashtype 2 linewidth 1.2 linecolor 'black' title 'limit +/-0.15'
+unset multiplot"
+}
+
+# ------------------------------------------------------------------ mismatch
+
+# Histogram of each sample's largest |error|, the figure that the mismatch
+# row judges, with the nominal run, mean + 3 sigma and the limit marked
+proc plot_mismatch {output runs width samples} {
+    global colours
+    set path [file join [run_folder $runs typical $width] peak_sweep.txt]
+    set nominal [read_sweep $path]
+    set positions [positions_of $nominal]
+    set sources [list $path]
+
+    set largest {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set path [file join [run_folder $runs typical $width $sample] peak_sweep.txt]
+        lappend largest [largest_error [read_sweep $path $positions]]
+        lappend sources $path
+    }
+
+    # sigma over n - 1, as signoff takes it for a 3sigma row
+    set count [llength $largest]
+    set mean [expr {[tcl::mathop::+ {*}$largest]/$count}]
+    set squares 0.0
+    foreach value $largest { set squares [expr {$squares + ($value - $mean)**2}] }
+    set bound [expr {$mean + 3.0*sqrt($squares/($count - 1))}]
+
+    # bins of 0.025 pitch, up to the next 0.05 past every value and marker
+    set bin 0.025
+    set top [expr {max([tcl::mathfunc::max {*}$largest], $bound, 0.25)}]
+    set top [expr {0.05*ceil(($top + $bin)/0.05)}]
+    set bins [expr {int(round($top/$bin))}]
+    set counts [lrepeat $bins 0]
+    foreach value $largest {
+        set index [expr {min(int($value/$bin), $bins - 1)}]
+        lset counts $index [expr {[lindex $counts $index] + 1}]
+    }
+    set lines {}
+    for {set index 0} {$index < $bins} {incr index} {
+        lappend lines [format "%.4f %d" [expr {($index + 0.5)*$bin}] [lindex $counts $index]]
+    }
+    set data [write_data mismatch.dat $lines]
+
+    set nominal_largest [largest_error $nominal]
+    set markers [list \
+        $nominal_largest "dashtype 1 linewidth 1.6 linecolor '[lindex $colours 0]'" [format "nominal, %.3f" $nominal_largest] \
+        $bound "dashtype 3 linewidth 1.6 linecolor '[lindex $colours 1]'" [format "mean + 3 sigma, %.3f" $bound] \
+        0.25 "dashtype 2 linewidth 1.2 linecolor 'black'" "limit 0.25"]
+    set arrows {}
+    set curves [list "'$data' using 1:2 with boxes fillcolor 'gray70' fillstyle solid 0.6 border linecolor 'gray40' title '$count samples'"]
+    foreach {value style label} $markers {
+        lappend arrows "set arrow from $value, graph 0 to $value, graph 1 nohead $style"
+        lappend curves "keyentry with lines $style title '$label'"
+    }
+
+    draw mismatch $output $sources "
+set title [title "Largest reading error under mismatch, peak bench, typical, width [format %.2f $width], 1 uA, $count samples"]
+[key_below 2]
+set xlabel 'largest |x_est - x| of a sample over x = 1.50 to 13.50 (pitch)'
+set ylabel 'samples'
+set xrange \[0:$top\]
+set xtics 0.05
+set yrange \[0:[expr {[tcl::mathfunc::max {*}$counts] + 1}]\]
+set ytics 1
+set grid noxtics
+set boxwidth [expr {0.9*$bin}]
+[join $arrows \n]
+plot [join $curves ", \\\n     "]"
+}
+
+# ------------------------------------------------------------------ shift
+
+# Each level's reading less the mean of the levels at the same x
+proc plot_shift {output path} {
+    global colours shift_levels
+    set rows [read_table $path [expr {[llength $shift_levels] + 1}]]
+    check_span $path $rows
+
+    set lines {}
+    set spread 0.0
+    foreach row $rows {
+        set readings [lrange $row 1 end]
+        set mean [expr {[tcl::mathop::+ {*}$readings]/[llength $readings]}]
+        set line [format "%.4f" [lindex $row 0]]
+        foreach reading $readings { append line [format " %.6f" [expr {$reading - $mean}]] }
+        lappend lines $line
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$readings] - [tcl::mathfunc::min {*}$readings])}]
+    }
+    set data [write_data shift.dat $lines]
+
+    set curves {}
+    set column 2
+    foreach level $shift_levels {
+        set colour [lindex $colours [expr {$column - 2}]]
+        lappend curves "'$data' using 1:$column with linespoints pointtype 7 pointsize 0.4 linewidth 1.2 linecolor '$colour' title '$level uA'"
+        incr column
+    }
+
+    draw shift $output [list $path] "
+set title [title "Reading against light level, shift bench, typical, width 1.00, largest spread [format %.3f $spread] pitch"]
+[key_below 1]
 set xlabel 'spot position x (pitch)'
-set ylabel 'reading error (pitch)'
+set ylabel 'x_est - mean x_est of the levels (pitch)'
 set xrange \[1.5:13.5\]
 set xtics 1
-set grid
-set key outside right top
-set arrow from 1.5,0.15 to 13.5,0.15 nohead dashtype 2 linecolor 'gray40'
-set arrow from 1.5,-0.15 to 13.5,-0.15 nohead dashtype 2 linecolor 'gray40'
-plot [join $curves {, }]"
-close $handle
-if {[catch {exec gnuplot $script 2>@1} message]} { fail "gnuplot: $message" }
+plot [join $curves ", \\\n     "]"
+}
+
+# ------------------------------------------------------------------ settling
+
+# One curve a step, against the time since the step. A step starts from
+# the position of the row before its first, and rows outside every step
+# are numbered 0.
+proc plot_settling {output path} {
+    global colours
+    set rows [read_table $path 5]
+
+    set steps {}
+    set previous [lindex $rows 0 4]
+    foreach row $rows {
+        lassign $row time number since deviation position
+        set step [expr {round($number)}]
+        if {$step == 0} {
+            set previous $position
+            continue
+        }
+        if {![dict exists $steps $step]} {
+            dict set steps $step from $previous
+            set lines($step) {}
+        }
+        dict set steps $step to $position
+        lappend lines($step) [format "%.5f %.6f" [expr {$since*1e6}] $deviation]
+        set previous $position
+    }
+    if {[dict size $steps] == 0} { fail "$path holds no step" }
+
+    # Every step dwells equally long, so a shorter one was cut off.
+    set reaches {}
+    foreach step [dict keys $steps] { lappend reaches [lindex $lines($step) end 0] }
+    set longest [tcl::mathfunc::max {*}$reaches]
+    foreach step [dict keys $steps] reach $reaches {
+        if {$reach < 10.0 || $reach < $longest - 0.1} {
+            fail "$path: step $step ends $reach us after it starts, the longest $longest us"
+        }
+    }
+    if {[dict size $steps] > [llength $colours]} { fail "$path: more steps than colours" }
+
+    set blocks {}
+    set labels {}
+    foreach step [lsort -integer [dict keys $steps]] {
+        lappend blocks {*}$lines($step) "" ""
+        lappend labels [format "x %.2f to %.2f" [dict get $steps $step from] [dict get $steps $step to]]
+    }
+    set data [write_data settling.dat $blocks]
+
+    set curves [list "'+' using 1:(-0.04):(0.04) with filledcurves fillcolor 'gray80' fillstyle solid 0.5 noborder title '+/-0.04 pitch'"]
+    foreach label $labels colour [lrange $colours 0 [expr {[llength $labels] - 1}]] {
+        lappend curves "'$data' index [expr {[llength $curves] - 1}] using 1:2 with lines linewidth 1.3 linecolor '$colour' title '$label'"
+    }
+
+    draw settling $output [list $path] "
+set title [title "Settling after 4-pitch steps, settling bench, slow_cold, width 1.00, 0.5 uA"]
+[key_below 3]
+set xlabel 'time after the step (us)'
+set ylabel 'x_est - final value (pitch)'
+set xrange \[0:10\]
+set xtics 1
+set yrange \[-0.2:0.2\]
+set ytics 0.05
+set samples 2
+set arrow from 5, graph 0 to 5, graph 1 nohead dashtype 2 linewidth 1.2 linecolor 'black'
+set label '5 us' at 5.1, graph 0.94 left
+plot [join $curves ", \\\n     "]"
+}
+
+# ------------------------------------------------------------------ main
+
+if {[llength $argv] < 3} { fail $usage }
+set argv [lassign $argv kind output]
+set work [file join build plot]
+file mkdir $work
+file mkdir [file dirname $output]
+file delete $output
+
+switch -- $kind {
+    peak_error { set arguments 3 }
+    mismatch   { set arguments 3 }
+    shift      { set arguments 1 }
+    settling   { set arguments 1 }
+    default    { fail $usage }
+}
+if {[llength $argv] != $arguments} { fail $usage }
+plot_$kind $output {*}$argv
+puts "plot: $output"

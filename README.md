@@ -79,10 +79,15 @@ budget is in doc/mismatch.rst, and the runs at the crossings of the
 specification's ranges, all met on the first-cut circuit, in
 doc/crossings.rst.
 
-The plot below shows the reading error against spot position at typical
-for the four widths, core extracted, made by `make plots`.
+The curves in doc/ are made by `make plots` from the peak, shift and
+settling benches, with the core extracted and the other blocks as
+schematics. The one below gives the reading error against spot position at
+the four widths, typical, with the spread over the three corners.
+doc/mismatch.png, doc/shift.png and doc/settling.png show the largest
+error of each mismatch sample at width 0.50, the shift with light level and
+the settling after each step.
 
-![peak error at typical](doc/peak_error_typical.png)
+![reading error at the four widths](doc/peak_error.png)
 
 ## 3 Blocks
 
@@ -140,7 +145,7 @@ The commands below build and check the project.
 ```
 make check        # own tests, the drawn core, signoff run on every configuration, signoff/pending
 make demo         # whole front end at typical through signoff sim, transfer and error table at width 1.00
-make plots        # doc/peak_error_typical.png and doc/core_layout.png
+make plots        # the curves in doc/ (peak_error, mismatch, shift, settling) and doc/core_layout.png
 make crossings    # each block's shortest bench at the range crossings, into doc/crossings.rst
 make layout       # build/layout/spot_core.gds from layout/core.tcl
 ```
@@ -172,7 +177,7 @@ The files are laid out as below.
 | layout/ | core.tcl, the Magic script that draws spot_core, and plot.py, its picture |
 | signoff/ | spot.toml and core.toml, the locked limits copy, the pending list, and crossings/spot.toml with the crossing corners (outside CI) |
 | scripts/table.tcl | the transfer and error table that `make demo` prints |
-| scripts/plot.tcl | the error plot in doc/, drawn by gnuplot |
+| scripts/plot.tcl | the curves in doc/, drawn by gnuplot |
 | scripts/crossings.tcl | doc/crossings.rst from the runs of `make crossings` |
 | scripts/sensitivity.tcl | reading change per mV of an offset planted by a patch in a copy |
 | tests/ | own tests, their cases and the planted circuit and layout faults |
