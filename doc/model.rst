@@ -200,6 +200,11 @@ width-1.00 staircase on the transistors, and prints these figures:
 It exits non-zero when a simulation, the compile or a fit fails, and then
 prints no figure.
 
+The figures and fitted parameters of the three corners are listed in the
+datasheet (section 8). On the circuit as signed off the model agrees with
+the transistors within 0.0073, 0.0080 and 0.0234 pitch at typical,
+slow_cold and fast_hot.
+
 5 Rows and fault
 ================
 

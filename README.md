@@ -40,8 +40,9 @@ The figures below come from `signoff run signoff/spot.toml` on a clean
 clone on 2026-12-23, run by .ci/run with an empty HOME. The core (subtractor, rectifiers and line) is simulated from its
 extracted layout, with capacitance, in every row; the other blocks are
 simulated from their schematics with junction areas and estimated wire
-loads. The model is not built. A dash marks a corner that the row does not
-name.
+loads. The model rows compare the Verilog-A model with those transistors.
+A dash marks a corner that the row does not name. The datasheet,
+doc/datasheet.rst, gives the same figures with their conditions.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -64,16 +65,20 @@ name.
 | stability_reference (deg) | ≥ 45 | 57.7 | 54.3 | 61.0 | met |
 | stability_output (deg) | ≥ 45 | 68.1 | 74.2 | 61.9 | met |
 | startup (us) | ≤ 20 | 13.5 | 13.7 | 13.0 | met |
-| model_agreement (pitch) | ≤ 0.03 | - | - | - | pending, no model yet |
-| model_stretch (pitch, stretch) | ≤ 0.05 | - | - | - | not measured, no model yet |
+| model_agreement (pitch) | ≤ 0.03 | 0.0073 | 0.0080 | 0.0234 | met |
+| model_stretch (pitch, stretch) | ≤ 0.05 | 0.032 | 0.060 | 0.032 | printed, missed at slow_cold |
+| model_mean_gain, fitted (own) | 0.97 to 1.03 | 0.999 | - | - | met |
 
 signoff/core.toml signs the drawn core off on its own: DRC and LVS pass,
 and the mean gain on the extracted core is the one in the table.
 The mean_gain and peak_centre_200 rows are the project's own. They catch a
 dead or halved mean path, which the specification's rows at widths 0.30 to
-1.00 would pass. The planted circuit fault (the difference outputs of
-conveyors 1 and 2 swapped in the front wiring) fails function_typical, and
-the planted layout fault (the mean bus cut one column short) fails LVS.
+1.00 would pass. model_mean_gain holds the model's fitted mean path gain.
+The planted circuit faults are the difference outputs of conveyors 1 and 2
+swapped in the front wiring, which fails function_typical, and one unit of
+the conveyor's mean-bus copy left out, which moves the fitted mean path
+gain to 0.499 and fails model_mean_gain. The planted layout fault (the mean
+bus cut one column short) fails LVS.
 Every open item, with its reason, is in signoff/pending. The mismatch
 budget is in doc/mismatch.rst, and the runs at the crossings of the
 specification's ranges, all met, in doc/crossings.rst.
@@ -145,6 +150,8 @@ The commands below build and check the project.
 make check        # own tests, the drawn core, signoff run on every configuration, signoff/pending
 make demo         # whole front end at typical through signoff sim, transfer and error table at width 1.00
 make plots        # the curves in doc/ (peak_error, mismatch, shift, settling) and doc/core_layout.png
+make model        # build/model/spot_front.osdi from model/spot_front.va (OpenVAF, generic CPU)
+make records      # model bench at three corners, then the model's long records into doc/records.rst
 make crossings    # each block's shortest bench at the range crossings, into doc/crossings.rst
 make layout       # build/layout/spot_core.gds from layout/core.tcl
 ```
@@ -157,8 +164,15 @@ every point of a dc sweep from scratch. `tclsh scripts/sensitivity.tcl OUT
 PATCH...` applies patches from scripts/sensitivity/ to a copy and gives the
 reading's change per mV of a planted offset.
 
+The behavioural model, model/spot_front.va, is fitted at each corner by the
+model bench, a command bench in signoff/spot.toml (scripts/model_bench.tcl
+with the fits of scripts/model_fit.tcl), from block runs through signoff's
+netlist. doc/model.rst describes its equations and fits. The IP has no
+logic, so there is no logic bench and no digital flow.
+
 The project needs `signoff`, the sign-off tool of this workplace, with
-ngspice 45, Magic, Tcl 8.6, gnuplot and the sky130A kit under `$PDK_ROOT`. The last line of
+ngspice 45, OpenVAF, Magic, Tcl 8.6, gnuplot and the sky130A kit under
+`$PDK_ROOT`. The last line of
 `signoff run` is its verdict. Only a last line of `SIGNOFF PASS` is signed
 off. A `SIGNOFF OPEN` verdict means that every failing item is on the list in
 `signoff/pending`, which `make check` prints. Every tool named in the
@@ -179,5 +193,9 @@ The files are laid out as below.
 | scripts/plot.tcl | the curves in doc/, drawn by gnuplot |
 | scripts/crossings.tcl | doc/crossings.rst from the runs of `make crossings` |
 | scripts/sensitivity.tcl | reading change per mV of an offset planted by a patch in a copy |
+| model/ | spot_front.va, the Verilog-A model, and spot_front.spice, spot_front on the compiled model |
+| scripts/model_bench.tcl, scripts/model_fit.tcl | the model bench (block runs, fit, model and transistor sweeps) and its fits |
+| scripts/model_records.tcl | doc/records.rst, the model's long records |
+| benches/model/ | the two block-run circuits of the model bench |
 | tests/ | own tests, their cases and the planted circuit and layout faults |
-| doc/ | design review findings, design failures, the mismatch budget, the crossings table and the plots |
+| doc/ | the datasheet, the model notes and records, design review findings, design failures, the mismatch budget, the crossings table and the plots |
