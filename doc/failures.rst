@@ -372,3 +372,33 @@ stated.
        with R/2 in series as before: loop_reference 52.4 deg and
        loop_output 61.9 deg at the least crossing, settling 4.97 us and
        start-up 13.7 us on slow_cold.
+   * - model block run, ringing
+     - With ideal current sinks on the cathodes and no photodiode
+       capacitance, and then with it under the trapezoidal rule, the end
+       currents of the first block run alternated from one time step to
+       the next by about 0.1% (the copies of a lit pixel by 1%) on
+       slow_cold, and a spot pattern never met the 0.2% drift check.
+     - 0.5 pF on every cathode, as the photodiode has, and Gear
+       integration in that run.
+   * - model fit, clamp current
+     - The difference port of a pixel below the mean carries the clamp's
+       share of the mean as well as the pixel's copy. Fitted on every
+       pattern, with flat arrays and a 20 uA spot, the front fit read
+       end_ratio -0.23 at typical and -0.63 on slow_cold, where the line
+       splits single pixels within 0.0005 of the ideal weights, and the
+       model missed the transistors by 0.177 pitch at typical.
+     - The conveyor is fitted on copies above 1.5 times the pattern's mean
+       and at most 5 uA, and the front fit leaves out flat arrays and
+       patterns above 2 uA (the line's headroom compresses them on
+       slow_cold). The model then agrees within 0.0073, 0.0080 and 0.0234
+       pitch, and its error on the unfitted patterns is printed.
+   * - model fit, divider at small sums
+     - On fast_hot the divider read a ratio of 0.43 for 0.5 at 0.05 uA of
+       input sum, where its leakage at 105 C takes over, and the divider
+       fit with those points left an rms of 0.019 in ratio.
+     - The divider run starts at 0.15 uA of sum (rms 0.0008 on fast_hot).
+   * - model dc sweep
+     - A dc sweep of the model in 0.25 pitch steps at the default relative
+       tolerance stopped up to 0.4 mV off on V(vout), 0.007 pitch; the
+       transient staircase and op were exact.
+     - The model's dc decks set reltol = 1e-6.

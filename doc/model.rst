@@ -221,6 +221,9 @@ weaker mean subtraction.
 ==============
 
 Records too long for CI run the model with the fitted parameters of each
-corner (make records) and are written to doc/ with the run that made them:
-the transfer at 0.01 pitch for widths 0.20 to 3.00 and light levels 0.1 to
-20 uA, and the error against width at each corner.
+corner (make records, which first runs the model bench at the three
+corners) and are written to doc/records.rst with the parameter files that
+made them: the transfer at 0.01 pitch for widths 0.20 to 3.00 and light
+levels 0.1 to 20 uA, and the error against width at each corner. Light
+levels above 2 uA and flat arrays lie outside the fitted patterns (section
+3), so the records there are the model's extrapolation.
