@@ -60,6 +60,25 @@ proc read_run {name count stop} {
     return $rows
 }
 
+# A block run: the circuit file with the kit and signoff's netlist, its
+# sources, a transient to `stop` and the saved vectors, read back as rows.
+proc block_run {name title circuit sources vectors stop tran {options ""}} {
+    global root header netlist
+    run_deck $name "* model block run: $title
+.include $header
+.include $netlist
+.include $root/benches/model/$circuit
+$sources
+$options
+.control
+save [join $vectors]
+tran $tran
+wrdata $name.txt [join $vectors]
+.endc
+.end"
+    return [read_run $name [llength $vectors] $stop]
+}
+
 # piecewise-linear staircase, one value a dwell, 0.2 us ramps
 proc staircase {values dwells} {
     set points [list 0 [lindex $values 0]]
@@ -190,20 +209,8 @@ lappend vectors i(vend_a) i(vend_b)
 # With the trapezoidal rule the copies of a fully lit pixel alternate by
 # about 1% from one time step to the next on slow_cold, which the readings
 # would sample; Gear integration damps it.
-run_deck front "* model block run: conveyors, core, line ends, divider inputs
-.include $header
-.include $netlist
-.include $root/benches/model/front_half.spice
-$sources
-.options method=gear
-.control
-save [join $vectors]
-tran 0.2u $front_stop 0 0.5u
-wrdata front.txt [join $vectors]
-.endc
-.end"
-
-set rows [read_run front [llength $vectors] $front_stop]
+set rows [block_run front "conveyors, core, line ends, divider inputs" front_half.spice \
+    $sources $vectors $front_stop "0.2u $front_stop 0 0.5u" ".options method=gear"]
 set conveyor_rows {}
 set front_patterns {}
 set fitted_patterns {}
@@ -214,17 +221,17 @@ foreach pattern $patterns {late early} [read_times $front_dwells] {
     set copies [lmap value [lrange $now 0 15] {expr {-$value}}]
     set means [lmap value [lrange $now 16 31] {expr {-$value}}]
     set cathodes [lrange $now 32 47]
-    lassign [lrange $now 48 49] end_a end_b
-    set i_a $end_a
-    set i_b $end_b
+    set mean_total [total $means]
+    lassign [lrange $now 48 49] i_a i_b
+
     # The difference port of a pixel below the mean also carries its clamp
     # current, so only copies well above the pattern's mean fit the conveyor.
     foreach current $pattern copy $copies mean $means cathode $cathodes {
-        if {$current > 0 && $current <= 5e-6 && $copy > 1.5*[total $means]/16.0} {
+        if {$current > 0 && $current <= 5e-6 && $copy > 1.5*$mean_total/16.0} {
             lappend conveyor_rows [list $current $cathode $copy $mean]
         }
     }
-    set entry [list $copies [total $means] $i_a $i_b]
+    set entry [list $copies $mean_total $i_a $i_b]
     lappend front_patterns $entry
     if {[lindex $fitted [llength $front_patterns]-1]} {
         lappend fitted_patterns $entry
@@ -257,21 +264,10 @@ set back_dwells [lmap point $points {
 }]
 set back_stop [total $back_dwells]
 
-set vectors {v(vout) v(vref)}
-run_deck back "* model block run: divider, op amps and scale
-.include $header
-.include $netlist
-.include $root/benches/model/back_half.spice
-iend_a vdd in_a [staircase [lmap point $points {lindex $point 0}] $back_dwells]
-iend_b vdd in_b [staircase [lmap point $points {lindex $point 1}] $back_dwells]
-.control
-save [join $vectors]
-tran 0.2u $back_stop 0 0.5u
-wrdata back.txt [join $vectors]
-.endc
-.end"
-
-set rows [read_run back 2 $back_stop]
+set sources "iend_a vdd in_a [staircase [lmap point $points {lindex $point 0}] $back_dwells]
+iend_b vdd in_b [staircase [lmap point $points {lindex $point 1}] $back_dwells]"
+set rows [block_run back "divider, op amps and scale" back_half.spice \
+    $sources {v(vout) v(vref)} $back_stop "0.2u $back_stop 0 0.5u"]
 set divider_points {}
 foreach point $points {late early} [read_times $back_dwells] {
     lassign [fit::sample $rows $late] vout vref
@@ -296,20 +292,10 @@ foreach sum {0.15e-6 1.5e-6} {
 }
 set step_dwells [lrepeat [llength $steps] 40e-6]
 set step_stop [total $step_dwells]
-run_deck steps "* model block run: end-current steps
-.include $header
-.include $netlist
-.include $root/benches/model/back_half.spice
-iend_a vdd in_a [staircase [lmap step $steps {lindex $step 0}] $step_dwells]
-iend_b vdd in_b [staircase [lmap step $steps {lindex $step 1}] $step_dwells]
-.control
-save v(vout) v(vref)
-tran 20n $step_stop 0 50n
-wrdata steps.txt v(vout) v(vref)
-.endc
-.end"
-
-set rows [read_run steps 2 $step_stop]
+set sources "iend_a vdd in_a [staircase [lmap step $steps {lindex $step 0}] $step_dwells]
+iend_b vdd in_b [staircase [lmap step $steps {lindex $step 1}] $step_dwells]"
+set rows [block_run steps "end-current steps" back_half.spice \
+    $sources {v(vout) v(vref)} $step_stop "20n $step_stop 0 50n"]
 set settle_steps {}
 set start 0.0
 foreach step $steps dwell $step_dwells flag $timed {
@@ -368,7 +354,7 @@ for {set k 0} {$k < 49} {incr k} { lappend positions [expr {1.5 + 0.25*$k}] }
 set sweep_dwells [lrepeat 49 16e-6]
 set sweep_stop [total $sweep_dwells]
 
-proc sweep_deck {title body width {load ""}} {
+proc sweep_deck {name title body width {load ""}} {
     global root vdd temp sweep_stop
     return "* $title
 $body
@@ -383,15 +369,13 @@ vlvl  level 0 1.0
 $load
 save v(vout) v(vref)
 tran 0.2u $sweep_stop 0 0.5u
-wrdata sweep.txt v(vout) v(vref)
+wrdata $name.txt v(vout) v(vref)
 .endc
 .end"
 }
 
 proc readings {name} {
-    global dir positions sweep_dwells sweep_stop
-    if {![file exists [file join $dir sweep.txt]]} { fail "$name: no sweep was written" }
-    file rename -force [file join $dir sweep.txt] [file join $dir $name.txt]
+    global sweep_dwells sweep_stop
     set rows [read_run $name 2 $sweep_stop]
     set values {}
     foreach {late early} [read_times $sweep_dwells] {
@@ -415,11 +399,11 @@ set model_body ".include [file join $dir model_parameters.spice]
 .include $root/model/spot_front.spice"
 set load "pre_osdi $osdi"
 
-run_deck model_w100 [sweep_deck "model sweep, width 1.00" $model_body 1.00 $load]
+run_deck model_w100 [sweep_deck model_w100 "model sweep, width 1.00" $model_body 1.00 $load]
 set model_w100 [readings model_w100]
-run_deck model_w200 [sweep_deck "model sweep, width 2.00" $model_body 2.00 $load]
+run_deck model_w200 [sweep_deck model_w200 "model sweep, width 2.00" $model_body 2.00 $load]
 set model_w200 [readings model_w200]
-run_deck transistors_w100 [sweep_deck "transistor sweep, width 1.00" ".include $header
+run_deck transistors_w100 [sweep_deck transistors_w100 "transistor sweep, width 1.00" ".include $header
 .include $netlist
 .include $root/circuits/front.spice" 1.00]
 set transistors_w100 [readings transistors_w100]
