@@ -10,9 +10,9 @@ set rect_w     4.0
 set rect_l     4.0
 set casc_w     4.0
 set casc_l     1.0
-set line_w     1.41
-set line_half  25.91
-set line_full  53.02
+set line_w     1.73
+set line_half  20.94
+set line_full  43.13
 
 set out_gds    build/layout/spot_core.gds
 
