@@ -402,3 +402,36 @@ stated.
        tolerance stopped up to 0.4 mV off on V(vout), 0.007 pitch; the
        transient staircase and op were exact.
      - The model's dc decks set reltol = 1e-6.
+   * - offset servo, loop break
+     - Broken at end A's reference, the servo loop read 4 dB and -180 deg
+       at DC (loop_servo, typical). V_END takes the servo's output current
+       through its own 240 kohm, end B follows V_END, and the break turned
+       that path into a second loop.
+     - The loop is broken at both gates of the servo's output pair.
+   * - offset servo, integrator gain
+     - Without cascodes the first stage's gain left a loop gain of 20 dB at
+       DC (loop_servo, typical), which leaves a tenth of the ends' offset.
+     - Low-threshold cascodes on V_END, 27 to 33 dB.
+   * - offset servo, headroom
+     - With W/L = 5 loads and 5 Mohm source resistors the diode node sat at
+       0.65 V on slow_cold, where V_END is 1.07 V, and the cascodes and the
+       pair were in triode: 8 dB of loop gain (loop_servo, slow_cold).
+     - Loads of three W/L = 15 units a side and 2.5 Mohm, cascodes of
+       W/L = 50.
+   * - offset servo in the front end, power-up
+     - Wired into the front end, the servo's common source was coupled up
+       with V_END during the ramp and its 100 nA tail took 30 us to pull it
+       back (startup, typical). An nfet reset switch could not close the
+       integrator near vdd, and the output mirror's 2/20 gates took 30 us to
+       charge from 10 nA. With a common-source follower, a pfet reset and a
+       1/4 mirror, the hold releases near 18 us, but the correction then
+       drifts to +0.8 to +1.2 mV by 40 us with no mismatch, with or without
+       the cascodes, and the start-up bench gives no figure.
+     - Open. The servo is a cell with its own benches and is not yet wired
+       into the front end.
+   * - offset servo, fast_hot
+     - With the common-source follower, the pfet reset and the loads of
+       three units, loop_servo on fast_hot reads -20 dB at 0.1 Hz and finds
+       no crossing, with the hold released (0.07 V). The op at the same
+       corner regulates (offset_servo, 0.033 mV with no mismatch).
+     - Open.
