@@ -11,50 +11,74 @@
 * 1 Mohm each, against about 4 pF of pair gate: the filter keeps the end
 * amplifiers' fast error out of the integrator and stays a decade above
 * the servo's crossover
-xra     end_a  ga     vss         sky130_fd_pr__res_high_po    w=1    l=3150
-xrb     end_b  gb     vss         sky130_fd_pr__res_high_po    w=1    l=3150
+xra     end_a  ra     vss         sky130_fd_pr__res_high_po    w=1    l=3150
+xrb     end_b  rb     vss         sky130_fd_pr__res_high_po    w=1    l=3150
+
+* Series switches, open during the hold, so that the line ends, which only
+* the tap currents charge at power-up, see no load through the filters.
+* Tied to the precharge, each filter drew up to 100 nA from its end and
+* start-up took 2 us longer. They carry no current once closed, and are
+* low-threshold pfets because their 0.9 to 1.1 V leaves a regular device
+* with its n-well on vdd almost off at 1.62 V.
+xsra    ra     held   ga     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsrb    rb     held   gb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * Integrator, input stage
 * ---------------------------------------------------------------------------
 
-* 100 nA tail, one tenth of a vbn unit, as two 1/20 devices in series
-* because the kit's models end at L = 20
-xtail1a cs     vbn    t1     vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xtail1b t1     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 400 nA tail. At 100 nA the mirror's diode node settled over 30 us, and
+* every common-mode move of the stage after power-up reached the
+* integrator through it.
+xtail1  cs     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=10   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * 2000 um^2 each for 0.076 mV sigma, in weak inversion. The bulk is tied
 * to the common source (isolated p-well, deep n-well in layout), so the
 * inputs carry no common-mode charge from the line ends.
-xin1    c1     ga     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
-xin2    c2     gb     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+xin1    d1     ga     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+xin2    nint   gb     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
 
-* Cascodes in the same well, gates on V_END, which is the inputs' common
-* mode. Without them the integrator's DC gain left a loop gain of 10 and
-* a tenth of the ends' offset. Low threshold and W/L = 50, so the pair
-* keeps about 0.1 V on slow_cold.
-xcas1   d1     vend   c1     cs   sky130_fd_pr__nfet_01v8_lvt  w=50   l=1    ad=14.5   as=14.5   pd=100.58 ps=100.58
-xcas2   nint   vend   c2     cs   sky130_fd_pr__nfet_01v8_lvt  w=50   l=1    ad=14.5   as=14.5   pd=100.58 ps=100.58
+* Low-threshold mirror, 1800 um^2 a side in three 30/20 units. At W/L = 15
+* the loads' Vsg fell to 44 mV on fast_hot, below the 4 U_T they need to
+* stay saturated, and the integrator's gain fell to 11. At W/L = 4.5 the
+* diode node still stays 0.2 V above the pair's common source on
+* slow_cold, where V_END reaches 1.07 V. The 625 kohm source resistors
+* drop 0.125 V and cut the loads' transconductance to about a fifth, so
+* their 0.26 mV threshold sigma adds about 0.05 mV at the input, and the
+* resistors' 0.11% another 0.03 mV.
+xld1a   d1     d1     s1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=30   l=20   ad=8.7    as=8.7    pd=60.58  ps=60.58
+xld1b   d1     d1     s1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=30   l=20   ad=8.7    as=8.7    pd=60.58  ps=60.58
+xld1c   d1     d1     s1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=30   l=20   ad=8.7    as=8.7    pd=60.58  ps=60.58
+xld2a   nint   d1     s2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=30   l=20   ad=8.7    as=8.7    pd=60.58  ps=60.58
+xld2b   nint   d1     s2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=30   l=20   ad=8.7    as=8.7    pd=60.58  ps=60.58
+xld2c   nint   d1     s2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=30   l=20   ad=8.7    as=8.7    pd=60.58  ps=60.58
+xrs1    vdd    s1     vss         sky130_fd_pr__res_high_po    w=1    l=1970
+xrs2    vdd    s2     vss         sky130_fd_pr__res_high_po    w=1    l=1970
 
-* Low-threshold mirror, 2000 um^2 a side in three units of W/L = 15, so
-* that the diode node stays 0.2 V above the pair's common source on
-* slow_cold, where V_END reaches 1.07 V. The 2.5 Mohm source resistors drop
-* 0.125 V and cut the loads' transconductance to about a fifth, so their
-* 0.25 mV threshold sigma adds about 0.05 mV at the input, and the
-* resistors' 0.17% another 0.05 mV.
-xld1a   d1     d1     s1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=6.67 ad=29     as=29     pd=200.58 ps=200.58
-xld1b   d1     d1     s1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=6.67 ad=29     as=29     pd=200.58 ps=200.58
-xld1c   d1     d1     s1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=6.67 ad=29     as=29     pd=200.58 ps=200.58
-xld2a   nint   d1     s2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=6.67 ad=29     as=29     pd=200.58 ps=200.58
-xld2b   nint   d1     s2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=6.67 ad=29     as=29     pd=200.58 ps=200.58
-xld2c   nint   d1     s2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=6.67 ad=29     as=29     pd=200.58 ps=200.58
-xrs1    vdd    s1     vss         sky130_fd_pr__res_high_po    w=0.35 l=2570
-xrs2    vdd    s2     vss         sky130_fd_pr__res_high_po    w=0.35 l=2570
+* Source-resistor bypass during the hold. Through the resistors the loads
+* charged the diode node and the integrator, 14 pF each, for over 10 us
+* after the ramp, with the pair in triode; its common source then fell
+* 0.15 V and drew the gates' charge from V_END through the precharge. The
+* bypass opens about 3 us before the switches, so the two nodes have
+* settled to the resistors' drop, together, at release.
+xbs1    s1     early  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbs2    s2     early  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* integrating capacitor, 2.2 pF, for a loop time constant of at least
+* Integrating capacitor, 14 pF, for a loop time constant of at least
 * 40 us at the fastest corner. Both transconductances go as 1/U_T, so the
-* loop is fastest on slow_cold and about 2.6 times slower at 105 C.
-xcint   nint   vss                sky130_fd_pr__cap_mim_m3_1   w=33   l=33
+* loop is fastest on slow_cold. It stands well above the diode node's
+* 7 pF of load gate, whose common-mode moves it would otherwise copy.
+* At power-up the loads charge it through the reset within about 5 us.
+* Returned to vdd it started above the diode node's level with the loads
+* off, and the pair took 20 us to bring it down.
+xcint   nint   vss                sky130_fd_pr__cap_mim_m3_1   w=84   l=84
+
+* Balance capacitor. The diode node carries 6.6 pF of load gate and the
+* integrator 14.5 pF in all, so 7.9 pF more on the diode node lets both
+* move together while the stage settles its common mode, as it does for
+* tens of us after power-up. Unbalanced, that settling reached the
+* integrator as a 3 mV correction.
+xcbal   d1     vss                sky130_fd_pr__cap_mim_m3_1   w=62   l=62
 
 * ---------------------------------------------------------------------------
 * Output stage
@@ -62,26 +86,42 @@ xcint   nint   vss                sky130_fd_pr__cap_mim_m3_1   w=33   l=33
 
 * The pair compares the integrator with the mirror's diode node, which is
 * where the integrator sits with the pair balanced. Its tail bounds the
-* correction at 20 nA into 125 kohm, 2.5 mV either way. The pair's own
-* offset lies behind the integrator and only centres the range.
-* four 0.42/20 units in series give the 20 nA tail; two gave 40 nA
-xtail2a t2a    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20   ad=0.12   as=0.12   pd=1.42   ps=1.42
-xtail2b t2b    vbp    t2a    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20   ad=0.12   as=0.12   pd=1.42   ps=1.42
-xtail2c t2c    vbp    t2b    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20   ad=0.12   as=0.12   pd=1.42   ps=1.42
-xtail2d cs2    vbp    t2c    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20   ad=0.12   as=0.12   pd=1.42   ps=1.42
-xout1   dm     dref   cs2    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xout2   vend_a ngate  cs2    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* correction at 40 nA into 62.5 kohm, 2.5 mV either way. Its offset lies
+* behind the integrator and only centres the range, but at release the
+* correction starts from the pair's and mirrors' imbalance, so they are
+* sized for about 0.05 mV of it. An NMOS pair, because the diode node
+* reaches 1.7 V on fast_hot, where a PMOS pair above it starved its tail
+* and the loop fell to -20 dB.
+xtail2a t2a    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad=0.15   as=0.15   pd=1.58   ps=1.58
+xtail2b cs2    vbn    t2a    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad=0.15   as=0.15   pd=1.58   ps=1.58
+xout1   p1     dref   cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
+xout2   p2     ngate  cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * Loop-gain probes, zero volts in normal use. The diode node carries
 * signal too, so the loop is broken at both of the pair's gates.
 vloopp  nint   ngate  dc 0 ac 0
 vloopn  d1     dref   dc 0 ac 0
 
-* long mirror, so the diode at 0.45 V and the output at V_END copy alike
-xmd     dm     dm     vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmo     vend_a dm     vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+* The reference side's current sources into the correction node, the
+* integrator side's sinks from it through a second mirror. Long devices
+* for a copy error near 1% across their unequal drain voltages, and small
+* gates that the 20 nA branches charge within the power-up hold.
+xpm1    p1     p1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpo1    vend_a p1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpm2    p2     p2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpo2    dm     p2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmd     dm     dm     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmo     vend_a dm     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-xrc     vend   vend_a vss         sky130_fd_pr__res_high_po    w=1    l=393
+* 62.5 kohm; V_END, about 240 kohm, moves by four times the correction,
+* alike at both ends
+xrc     vend   vend_a vss         sky130_fd_pr__res_high_po    w=1    l=196
+
+* 10 pF from the correction node to V_END. End A's input gate kicks its
+* reference at every step, and behind 62.5 kohm alone the correction
+* swung by 1 mV in the settling steps on slow_cold. The 0.6 us pole lies
+* far above the loop's crossover.
+xcva    vend_a vend               sky130_fd_pr__cap_mim_m3_1   w=70   l=70
 
 * ---------------------------------------------------------------------------
 * Power-up hold, window detectors
@@ -119,55 +159,89 @@ xkrb    wrb    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=16   ad=
 * ---------------------------------------------------------------------------
 
 * The hold node follows vdd up through 1 pF and a 0.1 uA pull-up, and the
-* four window outputs in series, with a quarter vbn unit at the foot, pull
-* it down once both ends regulate. The net 0.15 uA against 1 pF opens the
-* switches 3 to 6 us after both ends enter the window, which lets the ends'
-* last start-up difference pass, and a brief excursion of an end does not
-* reach the switches.
+* four window outputs in series, with a fifth of a vbn unit at the foot,
+* pull it down once both ends regulate. The net 0.1 uA against 1 pF opens
+* the switches about 12 us after both ends enter the window, after the
+* reading has settled and the servo's own stage has settled its common
+* mode, and a brief excursion of an end does not reach the switches.
 xpu     hold   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xch     vdd    hold               sky130_fd_pr__cap_mim_m3_1   w=22   l=22
 xw1     hold   wla    k1     vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xw2     k1     wra    k2     vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xw3     k2     wlb    k3     vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xw4     k3     wrb    k4     vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
-xfoot   k4     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xfoot   k4     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * Power-up hold, switches
 * ---------------------------------------------------------------------------
 
-* Regular-threshold, minimum width, and each sees only millivolts across
-* it once open: the inputs sit at the ends, which regulate at V_END, the
-* correction is at most 2.5 mV, and the integrator stays within about
-* 70 mV of the diode node. Both inputs see the same junctions, so their
-* leakage cancels to first order.
-xsa     ga     hold   vend   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
-xsb     gb     hold   vend   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
-xss     ga     hold   gb     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
-xsc     vend_a hold   vend   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
+* Regular-threshold nfets, and each sees only millivolts across it once
+* open: the inputs sit at the line ends, which regulate at V_END, and the
+* precharge buffer follows V_END. Both inputs see the same junctions, so
+* their leakage cancels to first order.
+xsa     ga     held   vpre   vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsb     gb     held   vpre   vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xss     ga     held   gb     vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* The integrator and the diode node sit 0.2 to 0.5 V below vdd, where an
+* Dummies on the opposite edge, each the size of the half channels that
+* its input sees, take back the switches' charge at release. The gates and
+* the well have little capacitance to ground, so without them the inputs
+* jumped 90 mV at release, drew it back from the line ends through 1 Mohm,
+* and the reading dipped by 0.8 pitch.
+xdma    ga     run    ga     vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xdmb    gb     run    gb     vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Precharge buffer. The pair's gates and well take about 1.5 pC as its
+* common source settles after the ramp, and drawn from V_END directly that
+* pulled V_END down 40 mV and released it at the end of the hold, which
+* moved both line ends and the reading by 1.2 pitch. A unity-gain stage on
+* two vbn units supplies it instead. Its pair is long, because with 1 um
+* devices the unequal drain voltages left the precharge 40 mV low, and the
+* inputs drew that step from the line ends at release.
+xbta    bs     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xbtb    bs     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xbi1    bd     vend   bs     vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xbi2    vpre   vpre   bs     vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xbl1    bd     bd     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbl2    vpre   bd     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* The correction is held at zero, within 0.2 mV against the output
+* stage's whole 40 nA.
+xsc     vend_a held   vend   vss  sky130_fd_pr__nfet_01v8      w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* The integrator and the diode node sit 0.2 to 0.9 V below vdd, where an
 * nfet gate at vdd cannot close, so the reset is a pfet on the inverted
-* hold.
-xsr     nint   run    d1     vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
-xinvp   run    hold   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
-xinvn   run    hold   vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
+* hold, low-threshold in its own n-well on the diode node. A regular pfet
+* stayed off at 0.9 V of gate drive while the loads charged the two nodes
+* after the ramp. Leakage here enters the integrator, where a nA is
+* 0.2 mV at the input only, not the inputs' 74 pA.
+xsr     nint   run    d1     d1   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Common-source precharge. The pair's gate couples the common source up
-* with V_END during the ramp, and its 100 nA tail alone took 30 us to pull
-* it back, with the pair off. A follower of V_END at the pair's current
-* density, on a 1 uA vbn unit, holds it in place until release.
-xrep    vdd    vend   rep    rep  sky130_fd_pr__nfet_01v8      w=100  l=1    ad=29     as=29     pd=200.58 ps=200.58
-xrepk   rep    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
-xscs    cs     hold   rep    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
+* Inverting stages square the hold node's slow fall, so that every switch
+* opens at once. On the slow edge alone the switches opened 4 us apart and
+* the correction left zero. The first stage is ratioed to switch near
+* 0.55 V of the hold node; the second one, near 0.8 V, opens the
+* source-resistor bypass first.
+xinvp   run    hold   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2    ad=0.12   as=0.12   pd=1.42   ps=1.42
+xinvn   run    hold   vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xerp    early  hold   vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xern    early  hold   vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=4    ad=0.12   as=0.12   pd=1.42   ps=1.42
+xbufp   held   run    vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
+xbufn   held   run    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * wire loads
 cwga    ga     vss    10f
+cwra    ra     vss    5f
+cwrb    rb     vss    5f
 cwgb    gb     vss    10f
 cwnint  nint   vss    10f
 cwd1    d1     vss    10f
 cwhold  hold   vss    20f
 cwrun   run    vss    5f
+cwheld  held   vss    10f
+cwearly early  vss    5f
 cwva    vend_a vss    10f
+cwvpre  vpre   vss    20f
 
 .ends spot_servo

@@ -408,30 +408,50 @@ stated.
        through its own 240 kohm, end B follows V_END, and the break turned
        that path into a second loop.
      - The loop is broken at both gates of the servo's output pair.
-   * - offset servo, integrator gain
-     - Without cascodes the first stage's gain left a loop gain of 20 dB at
-       DC (loop_servo, typical), which leaves a tenth of the ends' offset.
-     - Low-threshold cascodes on V_END, 27 to 33 dB.
-   * - offset servo, headroom
-     - With W/L = 5 loads and 5 Mohm source resistors the diode node sat at
-       0.65 V on slow_cold, where V_END is 1.07 V, and the cascodes and the
-       pair were in triode: 8 dB of loop gain (loop_servo, slow_cold).
-     - Loads of three W/L = 15 units a side and 2.5 Mohm, cascodes of
-       W/L = 50.
+   * - offset servo, output stage
+     - A PMOS output pair sat above the input stage's diode node, which
+       reaches 1.8 V on fast_hot, starved its tail, and left the loop at
+       -20 dB (loop_servo, fast_hot). Its positive bound also fell to
+       -1.2 mV at typical.
+     - NMOS output pair with a PMOS and an NMOS mirror into the correction
+       node.
+   * - offset servo, loads
+     - With W/L = 15 low-threshold loads the loads' Vsg fell to 44 mV on
+       fast_hot, below saturation, and the first stage's gain fell to 11.
+       Cascodes on the pair left it in triode on slow_cold, where V_END is
+       1.07 V (loop gain 8 dB), and at power-up their middle nodes floated
+       above vdd.
+     - Three 30/20 low-threshold units a side, no cascodes; 13 to 20 dB of
+       loop gain at 0.1 Hz.
+   * - offset servo, models
+     - nfet_01v8 of 0.42/20 gave NaN on ss, and the kit's models end at
+       L = 20 um.
+     - 0.5 um wide units, long devices as series stacks.
    * - offset servo in the front end, power-up
-     - Wired into the front end, the servo's common source was coupled up
-       with V_END during the ramp and its 100 nA tail took 30 us to pull it
-       back (startup, typical). An nfet reset switch could not close the
-       integrator near vdd, and the output mirror's 2/20 gates took 30 us to
-       charge from 10 nA. With a common-source follower, a pfet reset and a
-       1/4 mirror, the hold releases near 18 us, but the correction then
-       drifts to +0.8 to +1.2 mV by 40 us with no mismatch, with or without
-       the cascodes, and the start-up bench gives no figure.
-     - Open. The servo is a cell with its own benches and is not yet wired
-       into the front end.
-   * - offset servo, fast_hot
-     - With the common-source follower, the pfet reset and the loads of
-       three units, loop_servo on fast_hot reads -20 dB at 0.1 Hz and finds
-       no crossing, with the hold released (0.07 V). The op at the same
-       corner regulates (offset_servo, 0.033 mV with no mismatch).
-     - Open.
+     - In the start-up bench the servo's common source was coupled up with
+       V_END during the ramp and its 100 nA tail took 30 us to pull it
+       back; an nfet reset and nfet precharge switches could not close near
+       vdd or at 1.07 V on slow_cold; the 4 pF integrator took 100 us to
+       charge; the diode node's 6.6 pF against the integrator's 14.5 pF
+       turned the stage's slow common-mode settling into a 3 mV correction;
+       the precharge drew the gates' charge from V_END; the switches' charge
+       at release moved the gates and well by 0.1 to 0.2 V, which the inputs
+       drew back from the line ends. Each was mended in turn (400 nA tail,
+       pfet resets, balance capacitor, source-resistor bypass, precharge
+       buffer, dummies, series switches), and start-up read 13.57 us at
+       typical and 12.93 us on fast_hot, but 23.7 us on slow_cold, where
+       nfet switches with their gates at 1.62 V barely close at V_END of
+       1.07 V, and 12.97 to 23.4 us at the six crossings, three above
+       20 us. Regular pfet switches in their own n-wells closed there but
+       moved the gates by 0.2 V at release, and start-up read 22.2 us at
+       typical.
+     - Open. The servo is a cell with its own benches, and its wiring into
+       the front end is kept as a patch, not applied.
+   * - offset servo in the front end, settling
+     - With the servo wired in, the settling bench on slow_cold read
+       5.45 us against 4.97 us without it, and the correction moved by
+       0.10 to 0.19 mV on the six steps (0.013 to 0.025 pitch, against
+       0.01). Behind 62.5 kohm alone, end A's input gate kicked its
+       reference by 1 mV on every step.
+     - 10 pF from the correction node to V_END took the kick to 0.1 to
+       0.19 mV; the rest is open.
