@@ -7,6 +7,7 @@
 .include ../circuits/rectifier.spice
 .include ../circuits/line.spice
 .include ../circuits/end.spice
+.include ../circuits/servo.spice
 .include ../circuits/divider.spice
 .include ../circuits/opamp.spice
 .include ../circuits/scale.spice

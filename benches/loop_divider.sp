@@ -37,8 +37,8 @@ xline   end_a    tap0     tap1     tap2     tap3     tap4     tap5     tap6
 +       tap7     tap8     tap9     tap10    tap11    tap12    tap13    tap14
 +       tap15    end_b    vss      spot_line
 
-xend_a  end_a    drain_a  vend     vbn      vdd      vss      spot_end
-xend_b  end_b    in_b     vend     vbn      vdd      vss      spot_end
+xend_a  end_a drain_a vend vbn trim_a vdd vss spot_end
+xend_b  end_b in_b vend vbn trim_b vdd vss spot_end
 
 * end A current
 vmeas_a drain_a  in_a     0

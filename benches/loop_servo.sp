@@ -39,9 +39,9 @@ xline   end_a    tap0     tap1     tap2     tap3     tap4     tap5     tap6
 +       tap7     tap8     tap9     tap10    tap11    tap12    tap13    tap14
 +       tap15    end_b    vss      spot_line
 
-xend_a  end_a    in_a     vend_a   vbn      vdd      vss      spot_end
-xend_b  end_b    in_b     vend     vbn      vdd      vss      spot_end
-xservo  end_a    end_b    vend     vend_a   vbn      vbp      vdd      vss      spot_servo
+xend_a  end_a in_a vend vbn trim_a vdd vss spot_end
+xend_b  end_b in_b vend vbn trim_b vdd vss spot_end
+xservo  end_a    end_b    vend     trim_a   vbn      vbp      vdd      vss      spot_servo
 
 * ---------------------------------------------------------------------------
 * Divider
@@ -63,7 +63,8 @@ xtr     tail     tail     vss      vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=
 cw_vbn  vbn      vss      60f
 cw_vbp  vbp      vss      60f
 cw_vend vend     vss      40f
-cw_vnda vend_a   vss      20f
+cw_trma trim_a   vss      20f
+cw_trmb trim_b   vss      20f
 cw_in_a in_a     vss      20f
 cw_in_b in_b     vss      20f
 cw_tail tail     vss      10f
@@ -112,7 +113,7 @@ foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1.2e-5
     let offset_a = abs(v(end_a) - v(vend))
     let offset_b = abs(v(end_b) - v(vend))
     let held = v(xservo.hold)
-    let correction = 1000*(v(vend_a) - v(vend))
+    let correction = 1e9*i(v.xservo.vtrim)
     set correction_text = "$&correction"
     set hold_text = "$&held"
     if offset_a lt 0.005 & offset_b lt 0.005 & held lt 0.3
@@ -144,7 +145,7 @@ foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1.2e-5
     alter @v.xservo.vloopn[acmag] = 0
     if nfall gt 0
       let tau = 1e6/(2*pi*fcross)
-      echo "I_A $target A: correction $correction_text mV, loop $&loop_db dB at 0.1 Hz, $&nfall crossing(s), last at $&fcross Hz (time constant $&tau us), margin $&margin deg"
+      echo "I_A $target A: correction $correction_text nA, loop $&loop_db dB at 0.1 Hz, $&nfall crossing(s), last at $&fcross Hz (time constant $&tau us), margin $&margin deg"
       let count = count + 1
       if margin lt worst
         let worst = margin

@@ -36,9 +36,9 @@ xline   end_a    tap0     tap1     tap2     tap3     tap4     tap5     tap6
 +       tap7     tap8     tap9     tap10    tap11    tap12    tap13    tap14
 +       tap15    end_b    vss      spot_line
 
-xend_a  end_a    in_a     vend_a   vbn      vdd      vss      spot_end
-xend_b  end_b    in_b     vend     vbn      vdd      vss      spot_end
-xservo  end_a    end_b    vend     vend_a   vbn      vbp      vdd      vss      spot_servo
+xend_a  end_a in_a vend vbn trim_a vdd vss spot_end
+xend_b  end_b in_b vend vbn trim_b vdd vss spot_end
+xservo  end_a    end_b    vend     trim_a   vbn      vbp      vdd      vss      spot_servo
 
 * ---------------------------------------------------------------------------
 * Divider
@@ -60,7 +60,8 @@ xtr     tail     tail     vss      vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=
 cw_vbn  vbn      vss      60f
 cw_vbp  vbp      vss      60f
 cw_vend vend     vss      40f
-cw_vnda vend_a   vss      20f
+cw_trma trim_a   vss      20f
+cw_trmb trim_b   vss      20f
 cw_in_a in_a     vss      20f
 cw_in_b in_b     vss      20f
 cw_tail tail     vss      10f
@@ -84,8 +85,8 @@ if $ran ne 0
   let held = v(xservo.hold)
   if common_a lt 0.02 & common_b lt 0.02 & held lt 0.3
     let offset = 1000*(v(end_a) - v(end_b))
-    let correction = 1000*(v(vend_a) - v(vend))
-    echo "correction_mv = $&correction"
+    let correction = 1e9*i(v.xservo.vtrim)
+    echo "correction_na = $&correction"
     echo "offset_mv = $&offset"
 
     * Leakage into each servo input, read across its 1 Mohm. The reading

@@ -17,7 +17,7 @@ vpos pos 0 pwl(0 1.50 5u 1.50 5.1u 5.50 35u 5.50 35.1u 9.50 65u 9.50
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(pos)
+save v(vout) v(vref) v(pos) i(v.xdut.xservo.vtrim)
 tran 20n 185u
 
 * an aborted or short transient gives no figure
@@ -30,7 +30,9 @@ else
     echo "settling: the transient stopped at $&tend s, no figure"
   else
     let xest = 16*v(vout)/v(vref) - 0.5
+    let correction = 1e9*i(v.xdut.xservo.vtrim)
     let worst = 0
+    let excursion_worst = 0
     let unsettled = 0
     let number = 0*time
     let since = 0*time
@@ -48,6 +50,18 @@ else
       let last = vecmax(time*outside)
       let settle = (last - start)*1e6
       echo "step $&step: final $&final pitch, settled after $&settle us"
+
+      * offset servo's excursion, the largest change of its correction
+      * current from the moment of the step, at 31 uV of end A's offset
+      * per nA on slow_cold and 0.1354 pitch per mV
+      meas tran correction_start find correction at=$&start
+      let moved = abs(correction - correction_start)*(time gt start)*(time lt stop)
+      let excursion_mv = 0.031*vecmax(moved)
+      let excursion_pitch = 0.1354*excursion_mv
+      echo "step $&step: servo excursion $&excursion_mv mV, $&excursion_pitch pitch"
+      if excursion_pitch gt excursion_worst
+        let excursion_worst = excursion_pitch
+      end
       if last gt from
         let unsettled = unsettled + 1
       end
@@ -66,6 +80,7 @@ else
     * a reading still outside in the last 1 us of a dwell has not settled
     if unsettled = 0
       echo "settle_us = $&worst"
+      echo "servo_excursion_pitch = $&excursion_worst"
     else
       echo "settling: $&unsettled step(s) did not settle within 30 us, no figure"
     end

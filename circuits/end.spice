@@ -2,7 +2,7 @@
 * end.spice  regulated common-gate line-end conveyor
 * ---------------------------------------------------------------------------
 
-.subckt spot_end line out vend vbn vdd vss
+.subckt spot_end line out vend vbn d2 vdd vss
 
 * ---------------------------------------------------------------------------
 * Common-gate device

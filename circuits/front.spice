@@ -31,8 +31,11 @@ xcore mean diff0 diff1 diff2 diff3 diff4 diff5 diff6 diff7 diff8 diff9 diff10
 + diff11 diff12 diff13 diff14 diff15 end_a end_b vdd vss spot_core
 
 * ------------------------------------------------------------ line ends ----
-xend_a end_a in_a vend vbn vdd vss spot_end
-xend_b end_b in_b vend vbn vdd vss spot_end
+xend_a end_a in_a vend vbn trim_a vdd vss spot_end
+xend_b end_b in_b vend vbn trim_b vdd vss spot_end
+
+* -------------------------------------------------------- offset servo ----
+xservo end_a end_b vend trim_a vbn vbp vdd vss spot_servo
 
 * -------------------------------------------------------------- divider ----
 xdiv in_a in_b fb fb2 tail vbp vdd vss spot_divider
@@ -48,7 +51,9 @@ xscale vref mid fb vout fb2 out2 sum tail vss spot_scale
 cw_mean  mean  vss 40f
 cw_vbn   vbn   vss 60f
 cw_vbp   vbp   vss 60f
-cw_vend  vend  vss 30f
+cw_vend  vend  vss 40f
+cw_trima trim_a vss 20f
+cw_trimb trim_b vss 20f
 cw_in_a  in_a  vss 20f
 cw_in_b  in_b  vss 20f
 cw_fb    fb    vss 10f

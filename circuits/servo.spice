@@ -2,7 +2,7 @@
 * servo.spice  slow line-end offset servo with power-up hold
 * ---------------------------------------------------------------------------
 
-.subckt spot_servo end_a end_b vend vend_a vbn vbp vdd vss
+.subckt spot_servo end_a end_b vend trim vbn vbp vdd vss
 
 * ---------------------------------------------------------------------------
 * Input filters
@@ -35,8 +35,16 @@ xtail1  cs     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=10   ad=
 * 2000 um^2 each for 0.076 mV sigma, in weak inversion. The bulk is tied
 * to the common source (isolated p-well, deep n-well in layout), so the
 * inputs carry no common-mode charge from the line ends.
-xin1    d1     ga     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
-xin2    nint   gb     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+xin1    c1     ga     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+xin2    c2     gb     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+
+* Low-threshold cascodes on V_END, in the pair's well. They sit a
+* threshold difference (0.15 to 0.25 V) above the common source, which
+* keeps the pair saturated, and they raise the integrator's resistance
+* from about 40 Mohm, where the output stage's 0.035 V/V left 19 dB of
+* loop gain at 0.1 Hz.
+xcas1   d1     vend   c1     cs   sky130_fd_pr__nfet_01v8_lvt  w=50   l=2    ad=14.5   as=14.5   pd=100.58 ps=100.58
+xcas2   nint   vend   c2     cs   sky130_fd_pr__nfet_01v8_lvt  w=50   l=2    ad=14.5   as=14.5   pd=100.58 ps=100.58
 
 * Low-threshold mirror, 1800 um^2 a side in three 30/20 units. At W/L = 15
 * the loads' Vsg fell to 44 mV on fast_hot, below the 4 U_T they need to
@@ -85,43 +93,44 @@ xcbal   d1     vss                sky130_fd_pr__cap_mim_m3_1   w=62   l=62
 * ---------------------------------------------------------------------------
 
 * The pair compares the integrator with the mirror's diode node, which is
-* where the integrator sits with the pair balanced. Its tail bounds the
-* correction at 40 nA into 62.5 kohm, 2.5 mV either way. Its offset lies
-* behind the integrator and only centres the range, but at release the
-* correction starts from the pair's and mirrors' imbalance, so they are
-* sized for about 0.05 mV of it. An NMOS pair, because the diode node
-* reaches 1.7 V on fast_hot, where a PMOS pair above it starved its tail
-* and the loop fell to -20 dB.
-xtail2a t2a    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad=0.15   as=0.15   pd=1.58   ps=1.58
+* where the integrator sits with the pair balanced. Its tail, about 67 nA,
+* bounds the current into end A's amplifier and so the correction, at
+* 67 nA over that amplifier's input transconductance of 27 to 36 uS,
+* 1.9 to 2.5 mV. Its offset lies behind the integrator and only centres
+* the range. An NMOS pair, because the diode node reaches 1.7 V on
+* fast_hot, where a PMOS pair above it starved its tail. During the hold
+* the integrator is reset onto the diode node, so the pair is balanced and
+* the correction stays within about 1 nA of zero. A tail switched off
+* during the hold let the source mirror turn on before the sink mirror at
+* release, and the correction swung by 30 nA (0.16 pitch at typical).
+xtail2a t2a    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=10   ad=0.15   as=0.15   pd=1.58   ps=1.58
 xtail2b cs2    vbn    t2a    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad=0.15   as=0.15   pd=1.58   ps=1.58
-xout1   p1     dref   cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
-xout2   p2     ngate  cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
+xout1   p1     ngate  cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
+xout2   p2     dref   cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * Loop-gain probes, zero volts in normal use. The diode node carries
 * signal too, so the loop is broken at both of the pair's gates.
 vloopp  nint   ngate  dc 0 ac 0
 vloopn  d1     dref   dc 0 ac 0
 
-* The reference side's current sources into the correction node, the
-* integrator side's sinks from it through a second mirror. Long devices
+* The integrator side's current sources into end A's amplifier, the
+* reference side's sinks from it through a second mirror. Long devices
 * for a copy error near 1% across their unequal drain voltages, and small
-* gates that the 20 nA branches charge within the power-up hold.
+* gates that the branches charge within the power-up hold. The correction
+* enters as a current at the amplifier's first-stage output rather than as
+* a separate reference: behind a resistor of its own, end A's reference
+* took the kicks of its input gate on every step alone, where the shared
+* V_END turns both ends' kicks into a common move, and settling on
+* slow_cold read 5.43 us against 5.09 us.
 xpm1    p1     p1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpo1    vend_a p1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpo1    corr   p1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpm2    p2     p2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpo2    dm     p2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmd     dm     dm     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmo     vend_a dm     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmo     corr   dm     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* 62.5 kohm; V_END, about 240 kohm, moves by four times the correction,
-* alike at both ends
-xrc     vend   vend_a vss         sky130_fd_pr__res_high_po    w=1    l=196
-
-* 10 pF from the correction node to V_END. End A's input gate kicks its
-* reference at every step, and behind 62.5 kohm alone the correction
-* swung by 1 mV in the settling steps on slow_cold. The 0.6 us pole lies
-* far above the loop's crossover.
-xcva    vend_a vend               sky130_fd_pr__cap_mim_m3_1   w=70   l=70
+* correction current probe, zero volts
+vtrim   corr   trim   dc 0
 
 * ---------------------------------------------------------------------------
 * Power-up hold, window detectors
@@ -180,17 +189,38 @@ xfoot   k4     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=20   ad=
 * open: the inputs sit at the line ends, which regulate at V_END, and the
 * precharge buffer follows V_END. Both inputs see the same junctions, so
 * their leakage cancels to first order.
-xsa     ga     held   vpre   vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsb     gb     held   vpre   vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xss     ga     held   gb     vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsa     ga     held   vpre   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsb     gb     held   vpre   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xss     ga     held   gb     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* pfet halves of each switch, because V_END reaches 1.07 V on slow_cold,
+* where an nfet with its gate at 1.62 V stays open. They are low-threshold
+* devices with their n-well on the precharge: a regular pfet stays open
+* there with 1.04 V of gate drive, and an n-well on vdd adds 0.55 V of
+* back bias. Open, each has its gate 0.6 V or more above both terminals
+* and millivolts across it, so it leaks far less than the 74 pA that
+* would cost 0.01 pitch.
+xspa    ga     run    vpre   vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspb    gb     run    vpre   vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsps    ga     run    gb     vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Dummies on the opposite edge, each the size of the half channels that
 * its input sees, take back the switches' charge at release. The gates and
 * the well have little capacitance to ground, so without them the inputs
 * jumped 90 mV at release, drew it back from the line ends through 1 Mohm,
 * and the reading dipped by 0.8 pitch.
-xdma    ga     run    ga     vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xdmb    gb     run    gb     vss  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xdma    ga     run    ga     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xdmb    gb     run    gb     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xdpa    ga     held   ga     vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xdpb    gb     held   gb     vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* 2 pF on each input. The pair's gate is bootstrapped by its well and
+* common source, so the switches' charge at release otherwise moved the
+* inputs by 90 mV, which they drew back from the line ends through
+* 1 Mohm. The filter's pole moves from about 4 us to 6 us, a decade above
+* the servo's crossover.
+xcga    ga     vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32
+xcgb    gb     vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 
 * Precharge buffer. The pair's gates and well take about 1.5 pC as its
 * common source settles after the ramp, and drawn from V_END directly that
@@ -205,10 +235,6 @@ xbi1    bd     vend   bs     vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=
 xbi2    vpre   vpre   bs     vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xbl1    bd     bd     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbl2    vpre   bd     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
-
-* The correction is held at zero, within 0.2 mV against the output
-* stage's whole 40 nA.
-xsc     vend_a held   vend   vss  sky130_fd_pr__nfet_01v8      w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * The integrator and the diode node sit 0.2 to 0.9 V below vdd, where an
 * nfet gate at vdd cannot close, so the reset is a pfet on the inverted
@@ -236,12 +262,14 @@ cwra    ra     vss    5f
 cwrb    rb     vss    5f
 cwgb    gb     vss    10f
 cwnint  nint   vss    10f
+cwc1    c1     vss    5f
+cwc2    c2     vss    5f
 cwd1    d1     vss    10f
 cwhold  hold   vss    20f
 cwrun   run    vss    5f
 cwheld  held   vss    10f
 cwearly early  vss    5f
-cwva    vend_a vss    10f
+cwcorr  corr   vss    5f
 cwvpre  vpre   vss    20f
 
 .ends spot_servo

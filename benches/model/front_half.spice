@@ -101,8 +101,11 @@ xcore   mean   diff0  diff1  diff2  diff3  diff4  diff5  diff6  diff7
 * Line ends and divider
 * ---------------------------------------------------------------------------
 
-xend_a  end_a  out_a  vend   vbn    vdd    vss    spot_end
-xend_b  end_b  out_b  vend   vbn    vdd    vss    spot_end
+xend_a  end_a out_a vend vbn trim_a vdd vss spot_end
+xend_b  end_b out_b vend vbn trim_b vdd vss spot_end
+
+* end A's reference from the offset servo, as in spot_front
+xservo  end_a  end_b  vend   trim_a vbn    vbp    vdd    vss    spot_servo
 
 * end currents
 vend_a  out_a  in_a   0
@@ -124,6 +127,8 @@ xtr     tail   tail   vss    vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6  
 cw_mean mean   vss    40f
 cw_vbn  vbn    vss    60f
 cw_vbp  vbp    vss    60f
-cw_vend vend   vss    30f
+cw_vend vend   vss    40f
+cw_trma trim_a vss    20f
+cw_trmb trim_b vss    20f
 cw_in_a in_a   vss    20f
 cw_in_b in_b   vss    20f
