@@ -56,10 +56,13 @@ plot-settling: layout
 	-$(SIGNOFF) sim signoff/spot.toml settling --corner slow_cold --samples 0
 	$(TCLSH) scripts/plot.tcl settling build/plot/settling.png $(SETTLINGRUN)/slow_cold/settling_steps.txt
 
-# each block's shortest bench at the crossings of the ranges, outside CI;
-# a missed row is recorded in the table, a bench that gives no figure is not
+# each block's shortest bench and every row's bench at the crossings of the
+# ranges, outside CI; a missed row is recorded in the table, a bench that
+# gives no figure is not. The peak bench runs at its four widths without
+# samples, and the rows that name typical alone run at every crossing.
 CROSSINGS := slow_cold,fast_hot_1v62,slow_hot_1v62,fast_cold_1v98,slow_cold_rc_low,fast_hot_rc_high
-CROSSING_BENCHES := mean loop_conveyor loop_end loop_divider loop_reference loop_output startup function
+CROSSING_BENCHES := mean loop_conveyor loop_end loop_divider loop_reference loop_output startup function \
+    peak shift settling supply
 crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
