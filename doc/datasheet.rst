@@ -462,13 +462,52 @@ and are in doc/records.rst, which names the run.
 ========
 
 The core (subtractor, rectifiers and line) is drawn by layout/core.tcl with
-Magic's device generators at 102.6 × 99.2 um. The 32 subtractor units stand
-in common-centroid order with a dummy at each row end, the 16 rectifiers
-alternate between two rows, and the 17 line strips stand in tap order with a
-dummy strip at each side. signoff/core.toml signs the core off on its own:
-DRC is clean in KLayout and Magic, LVS matches, and the mean gain holds at
-the three corners on the extracted netlist. The conveyors, line ends,
-divider, op amps, scale network and bias are not drawn.
+Magic's device generators at 102.6 × 108.6 um. Every subtractor and
+rectifier unit is drawn as two 2/4 halves. The subtractor's four rows hold
+the 32 mean diode halves and the two halves of each output point-symmetric
+about the array centre, so a linear gradient in either direction moves
+every output with the mean diode. Each rectifier column stacks diode,
+output, output and diode halves between its two cascodes. Every pixel's
+column, with its tap riser and the metal-1 return of its line strip, is
+drawn alike, and dummies stand at the array ends, in the gaps beside the
+half strips and at both sides of the line. A substrate tap row lies
+between the n-well and the line. signoff/core.toml signs the core off on
+its own: DRC is clean in KLayout and Magic, LVS matches, and the mean gain
+holds at the three corners on the extracted netlist. The conveyors, line
+ends, divider, op amps, scale network and bias are not drawn.
+
+The extracted wiring capacitance of the core's nodes is given below, each
+node's total to ground and to its neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Node
+     - Columns
+     - Capacitance (fF)
+   * - Line tap
+     - 1 to 14
+     - 7.62
+   * - Line tap
+     - 0 and 15
+     - 7.69 and 7.67
+   * - Difference node
+     - 7 and 8
+     - 18.5 and 17.7
+   * - Difference node
+     - 0, 1, 14 and 15
+     - 27.1 to 28.5
+   * - Mean bus
+     - all
+     - 149.9
+
+The difference nodes differ because the track that joins an output's two
+halves spans the distance between them, from one column pitch at the
+centre to fifteen at the ends. They carry 7 to 17 fF more than in the
+earlier drawing with whole units, which lengthened every step of the
+settling bench on slow_cold by 0.02 to 0.04 us, with the other blocks
+unchanged.
 
 .. image:: core_layout.png
 

@@ -402,3 +402,12 @@ stated.
        tolerance stopped up to 0.4 mV off on V(vout), 0.007 pitch; the
        transient staircase and op were exact.
      - The model's dc decks set reltol = 1e-6.
+   * - core LVS, subtractor in halves
+     - The first sign-off run of the core drawn with 2/4 halves stopped LVS,
+       extraction and the mean-gain row before any comparison, on
+       xmo10a: the schematic's columns ran together as "diff10mean" for
+       the two-digit outputs, so those halves had three nodes. DRC passed
+       on that run.
+     - Every instance line of circuits/subtractor.spice has its nodes
+       apart. The next run of signoff/core.toml passed DRC, LVS (177
+       devices, 21 ports) and mean_gain at the three corners.

@@ -116,8 +116,8 @@ load spot_core
 # Floor plan
 # ---------------------------------------------------------------------------
 
-# Columns k = 0..15 carry pixel k; columns -1 and 16 hold the dummies. From
-# the bottom: four subtractor rows, an n-tap row, sixteen metal2 tracks
+# Columns k = 0..15 carry pixel k, and columns -1 and 16 hold the dummies.
+# From the bottom: four subtractor rows, an n-tap row, sixteen metal2 tracks
 # that join each subtractor output's two halves, a second n-tap row, the
 # six rectifier rows, a substrate tap row and the line.
 set pitch [expr {$unit_l + 1.4}]
@@ -182,8 +182,8 @@ set ring_right  [expr {[column 16] + $unit_l / 2 + 1.2}]
 set ring_bottom [expr {[lindex $y_sub 0] - $unit_w / 2 - 1.3}]
 set ring_top    [expr {[lindex $y_rect 5] + $casc_w / 2 + 1.3}]
 
-# Every unit row gets a metal2 vdd track 0.5 um below its centre; drains
-# leave 0.5 um above it.
+# Every unit row has a metal2 vdd track 0.5 um below its centre, and its
+# drains leave 0.5 um above it.
 set vdd_tracks {}
 
 # ---------------------------------------------------------------------------
@@ -222,8 +222,8 @@ for {set c 0} {$c < 16} {incr c} {
         via2 [expr {$x + $to_x}] $jog_y
     }
 
-    # diff c runs up to its rectifier; the half of output 15 - c stops at
-    # that output's track
+    # diff c runs up to its rectifier, and the half of output 15 - c stops
+    # at that output's track
     set partner [expr {15 - $c}]
     riser [expr {$x + $spine_x}] [expr {[lindex $y_sub 0] + 0.5}] $land_y
     riser [expr {$x + $stub_x}] [expr {[lindex $y_sub 3] + 0.5}] [track_y $partner]
@@ -256,7 +256,7 @@ foreach y $y_rect cell $rect_cells w $rect_ws {
 }
 foreach y [lrange $y_rect 1 4] { lappend vdd_tracks [expr {$y - 0.5}] }
 
-# One column, drawn the same for every pixel
+# rectifier of one column
 proc rectifier {x} {
     global y_rect rect_cells rect_ws unit_l casc_l casc_w spine_x land_y
     lassign $y_rect y_dcasc y_d0 y_o0 y_o1 y_d1 y_ocasc
@@ -331,6 +331,8 @@ proc line_column {x tap_y} {
     riser $tap_x $tap_y $head_bot
 }
 
+# Every pixel's column, rectifier to line return, is drawn alike so that
+# every tap sees the same wiring and capacitance.
 for {set k 0} {$k < 16} {incr k} {
     rectifier [column $k]
     line_column [column $k] [expr {[lindex $y_rect 5] + 1.0}]

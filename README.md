@@ -103,9 +103,9 @@ extraction in every sign-off run; spot_front holds wiring only.
 | Cell | Function |
 |---|---|
 | spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 1/2 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
-| spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node |
+| spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node, every unit in two halves |
 | spot_rectifier | PMOS diode on the difference node and its unit output into a line tap, each a pfet_01v8 under an lvt device on the same gate so that the output copies the diode at every tap voltage |
-| spot_line | res_high_po line, 6.25 kohm half segments at the ends and 15 x 12.5 kohm between taps, 200 kohm in all |
+| spot_line | res_high_po line, 4.17 kohm half segments at the ends and 15 x 8.33 kohm between taps, 133.3 kohm in all |
 | spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more with a 24/4 NMOS pair and low-threshold loads over 150 kohm |
 | spot_divider | nfet_01v8 translinear divider, each loop device two 400/0.25 units (200 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 12 kohm at 15 uA plus the input sum |
 | spot_opamp | Two-stage Miller amplifier with a 128/4 low-threshold PMOS input pair and 0.25 pF from output to inverting input, three instances |
@@ -121,12 +121,18 @@ is made from an nfet diode and 225 kohm at 2 uA. Each conveyor carries a
 keep-alive current and clamps its difference node, so that a dark pixel
 turns on within the settling time at -40 C.
 
-The drawn core (below, 102.6 x 99.2 um) holds the subtractor's 32 units in
-two rows in common-centroid order with a dummy at each row end, the 16
-rectifiers with their diodes alternating between two rows, and the 17 line
-strips in tap order with a dummy strip at each side, inside an n-tap ring
-and a substrate ring. Its own configuration, signoff/core.toml, passes DRC,
-LVS and the mean-gain row at the three corners on the extracted netlist.
+The drawn core (below, 102.6 x 108.6 um) splits every subtractor and
+rectifier unit into two 2/4 halves. The 32 mean diode halves and the two
+halves of each output stand point-symmetric about the centre of a
+four-row array, so that every output shares the diode's centroid, and
+sixteen metal-2 tracks join each output's halves across the array. Each
+rectifier column stacks its halves as diode, output, output, diode between
+the two cascodes. The column with its tap riser and the metal-1 return of
+its line strip is drawn alike for every pixel, so the extracted taps differ
+by less than 1%. Dummies fill the gaps beside the half strips, and a
+substrate tap row lies between the n-well and the line. Its own
+configuration, signoff/core.toml, passes DRC, LVS and the mean-gain row at
+the three corners on the extracted netlist.
 
 ![drawn core](doc/core_layout.png)
 
