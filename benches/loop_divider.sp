@@ -1,4 +1,4 @@
-* loop_divider.sp  loop gain of the divider's A input diode, 20 nA to 14 uA
+* loop_divider.sp  loop gain of the divider's A input diode over the end currents of every row
 .include ../circuits/bias.spice
 .include ../circuits/line.spice
 .include ../circuits/end.spice
@@ -82,14 +82,27 @@ set num_threads=1
 let worst = 1000
 let count = 0
 let points = 0
-foreach target 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 1.4e-5
+* End currents at k = 1, from the photodiode bench's spot over the inner
+* 12 pixels: the least of any row is 116 nA (0.5 uA, width 1.00, x = 1.50),
+* the largest at 10 uA is 22.4 uA (width 2.00, x = 1.50). The pixel copies
+* divide both by k.
+let k = 4/3
+let least = 0.116e-6/k
+let largest = 22.4e-6/k
+let steps = 8
+
+let step = 0
+while step le steps
+  let target = least*(largest/least)^(step/steps)
+  let step = step + 1
   let points = points + 1
 
-  * The spot sits at tap 15 for the small currents and moves to tap 0
-  * above 0.62 uA, with at least 0.64 uA on the line. End B then carries
-  * 0.02 to 0.62 uA. The range is that of k = 2.
-  let ia = $target
-  let total = 0.64e-6
+  * The spot sits at tap 15 for the small currents and moves to tap 0 once
+  * end A needs more than 31/32 of the least line current, 32 times the
+  * least end current. End B then carries the least end current up to 31
+  * times it.
+  let ia = target
+  let total = 32*least
   if ia*32/31 gt total
     let total = ia*32/31
   end
@@ -148,7 +161,7 @@ foreach target 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 1.4e-5
       echo "I_A $current A: no 0 dB crossing"
     end
   else
-    echo "I_A $target A: operating point not found"
+    echo "I_A $&target A: operating point not found"
   end
   destroy all
 end

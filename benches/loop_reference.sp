@@ -1,4 +1,4 @@
-* loop_reference.sp  unit-current loop gain, input sum from 0.1 to 7 uA
+* loop_reference.sp  unit-current loop gain over the input sums of every row
 .include ../circuits/bias.spice
 .include ../circuits/divider.spice
 .include ../circuits/opamp.spice
@@ -6,6 +6,7 @@
 
 .param vdd=1.8
 .param total=1u share=0.5
+.param opened=1e-3 held=1e12 guess=0.52
 
 * The loop is broken between op amp 1's output and the divider's tail gate,
 * with the integrating capacitor of spot_scale left on the op amp side. A
@@ -45,8 +46,19 @@ xscale  vref     mid      fb       vout     fb2      out2     sum      drive    
 cload   vout     vss      2p
 
 * loop break
-vbreak  drive    tail     dc 0 ac 0
-ibreak  0        tail     dc 0 ac 0
+vbreak  drive    broken   dc 0 ac 0
+ibreak  0        broken   dc 0 ac 0
+ropen   broken   tail     {opened}
+
+* tail replica, about 2.5 uA into the tail device's size
+* Before each point the loop is opened and the tail gate held on this
+* replica, so that the closed-loop solve starts from the tail voltage of
+* the corner at hand.
+xtp0    replica  vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtp1    replica  vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtp2    replica  vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1   l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtr     replica  replica  vss      vss  sky130_fd_pr__nfet_01v8  w=40  l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58
+rhold   tail     replica  {held}
 
 * wire loads
 cw_vbn  vbn      vss      60f
@@ -63,8 +75,10 @@ cw_out2 out2     vss      10f
 cw_vout vout     vss      30f
 
 * Newton fails from zero at the lopsided points, so the loop nodes start
-* at their expected values.
-.nodeset v(mid)=0.5 v(sum)=0.5 v(fb)=0.5 v(fb2)=0.5 v(drive)=0.52
+* at their expected values. A fixed tail guess of 0.52 V was 70 mV low on
+* slow_cold, where every point at share 0.1 fell through gmin and source
+* stepping to the transient fallback.
+.nodeset v(mid)=0.5 v(sum)=0.5 v(fb)=0.5 v(fb2)=0.5 v(drive)={guess}
 .nodeset v(vout)={share} v(out2)={1 - share}
 
 * ---------------------------------------------------------------------------
@@ -74,28 +88,57 @@ cw_vout vout     vss      30f
 .control
 set num_threads=1
 
-* Newton and gmin stepping fail at some lopsided points on the slow corner,
-* and the default 10 us of pseudo-transient stops before op amp 1 has
-* settled on its 20 pF, so the fallback runs for 200 us.
-optran 1 1 1 100n 200u 0
+* Input sums at k = 1, from the photodiode bench's spot over the inner 12
+* pixels: the least of any row is 0.886 uA (0.5 uA, width 1.00,
+* x = 7.00), the largest at 10 uA is 25.9 uA (width 2.00, x = 1.50). The
+* pixel copies divide both by k.
+let k = 4/3
+let least = 0.886e-6/k
+let largest = 25.9e-6/k
+let steps = 6
 
 let worst = 1000
 let count = 0
 let points = 0
 let runs = 0
 foreach level 0.5 0.1
-  foreach input 0.1e-6 0.2e-6 0.5e-6 1e-6 2e-6 3e-6 5e-6 7e-6
+  let step = 0
+  while step le steps
+    let input = least*(largest/least)^(step/steps)
+    let step = step + 1
     let points = points + 1
     alterparam share = $level
-    alterparam total = $input
+    alterparam total = $&input
+
+    * tail held on the replica, loop open
+    alterparam opened = 1e12
+    alterparam held = 1e-3
     reset
+    setplot const
+    op
+    strcmp held_ran "$curplot" "const"
+    set held_plot = "$curplot"
+    if $held_ran ne 0
+      let start = v(tail)
+    else
+      let start = 0.52
+    end
+
+    * loop closed from there
+    alterparam guess = $&start
+    alterparam opened = 1e-3
+    alterparam held = 1e12
+    reset
+    setplot const
     op
 
     * Every op amp must hold its inverting input within 10 mV of mid, or
-    * the point is not counted.
+    * the point is not counted. A failed op leaves const or the held
+    * solution as the current plot.
     let settled = 0
     strcmp ran "$curplot" "const"
-    if $ran ne 0
+    strcmp again "$curplot" "$held_plot"
+    if $ran ne 0 & $again ne 0
       let error1 = abs(v(sum) - v(mid))
       let error2 = abs(v(fb) - v(mid))
       let error3 = abs(v(fb2) - v(mid))
@@ -110,7 +153,7 @@ foreach level 0.5 0.1
       alter vbreak acmag = 1
       alter ibreak acmag = 0
       ac dec 20 0.1 1e9
-      let tv = -(1 + v(tail))/v(tail)
+      let tv = -(1 + v(broken))/v(broken)
       set voltage_plot = "$curplot"
       alter vbreak acmag = 0
       alter ibreak acmag = 1
@@ -122,7 +165,7 @@ foreach level 0.5 0.1
       let gain_db = db(loopgain)
       let phase_deg = 180/pi*cph(loopgain)
 
-      let sum_a = $input
+      let sum_a = input
       let share_b = $level
       if runs = 0
         set kept = $curplot
@@ -131,7 +174,7 @@ foreach level 0.5 0.1
       end
       let runs = runs + 1
     else
-      echo "sum $input A, share $level: operating point not found"
+      echo "sum $&input A, share $level: operating point not found"
     end
   end
 end

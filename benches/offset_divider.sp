@@ -21,10 +21,10 @@ xbias   ibias    vbn      vbp      vend     vdd      vss      spot_bias
 * Divider
 * ---------------------------------------------------------------------------
 
-* 0.3 uA into each input, the end currents of a width-0.50 spot at 1 uA
-* and x = 7.50 with k = 2
-iend_a  vdd      in_a     0.3u
-iend_b  vdd      in_b     0.3u
+* 0.455 uA into each input, the end currents of a width-0.50 spot at 1 uA
+* and x = 7.50 with k = 4/3
+iend_a  vdd      in_a     0.455u
+iend_b  vdd      in_b     0.455u
 
 xdiv    in_a     in_b     out_p    out_n    tail     vbp      vdd      vss      spot_divider
 
@@ -52,7 +52,7 @@ if $first ne 0
   let gates = v(in_b) - v(in_a)
   set equal_plot = "$curplot"
 
-  alter iend_b dc = 0.33u
+  alter iend_b dc = 0.5005u
   op
   strcmp second "$curplot" "$equal_plot"
   strcmp constant "$curplot" "const"

@@ -57,31 +57,43 @@ xpd2b   top    top    pd2x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=
 xpd3a   pd3x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpd3b   top    top    pd3x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* copy at 1/2, two units
-* k = 2 doubles the current of the divider's input nodes, whose time
-* constant at the smaller end current limited settling.
+* copy at 3/4, three units
+* k = 4/3 raises the current of the divider's input nodes by 1.5 against
+* k = 2, in step with the divider's 1.5 times larger loop devices, so the
+* input node's time constant and inversion level stay where they were.
 xpoa    pox    top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpob    nd     top    pox    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpo2a   po2x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xpo2b   nd     top    po2x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpo3a   po3x   top    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=3    ad=3.48   as=3.48   pd=24.58  ps=24.58
+xpo3b   nd     top    po3x   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* NMOS diode and its two outputs, two units each
-* The diff node falls to 0.25 V at 10 uA on ss at 1.62 V. An 8/4 lower
-* device at 2.5 uA keeps the stack saturated there, and the 16/1 lvt upper
-* device is long to cut its DIBL. Shorter or narrower units lose 1% at that
-* point.
-xnda    ndx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+* NMOS diode and its two outputs, three units each
+* The rectifier's diode takes 1.5 times the current of k = 2, so the diff
+* node falls to 0.13 V at 10 uA on ss at 1.62 V, against 0.19 V before.
+* The 32/1 lower device keeps the 8/4's area but sits 50 mV lower, which
+* leaves the 16/1 lvt upper device 65 mV of V_DS there, as at k = 2. With
+* 8/4 lower devices it kept 20 mV and left saturation. A third unit in
+* each, rather than wider units, keeps 2.5 uA a unit at 7.5 uA and so the
+* nd node's time constant.
+xnda    ndx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
 xndb    nd     nd     ndx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-xnd2a   nd2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnd2a   nd2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
 xnd2b   nd     nd     nd2x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-xnma    nmx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnd3a   nd3x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
+xnd3b   nd     nd     nd3x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnma    nmx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
 xnmb    mean   nd     nmx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-xnm2a   nm2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnm2a   nm2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
 xnm2b   mean   nd     nm2x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-xnfa    nfx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnm3a   nm3x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
+xnm3b   mean   nd     nm3x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnfa    nfx    nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
 xnfb    diff   nd     nfx    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-xnf2a   nf2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnf2a   nf2x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
 xnf2b   diff   nd     nf2x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xnf3a   nf3x   nd     vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
+xnf3b   diff   nd     nf3x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
 
 * ---------------------------------------------------------------------------
 * Keep-alive and difference-node clamp
@@ -95,8 +107,8 @@ xkeep1  pd      nbias  keepmid vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad
 xkeep2  keepmid nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * clamp rail, one lvt follower below mean with about 45 nA
-xrail1  rail    nbias  railmid vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
-xrail2  railmid nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
+xrail1  rail    nbias  railmid vss sky130_fd_pr__nfet_01v8      w=0.63 l=16.8 ad=0.18   as=0.18   pd=1.84   ps=1.84
+xrail2  railmid nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.63 l=16.8 ad=0.18   as=0.18   pd=1.84   ps=1.84
 xfollow vdd     mean   rail    vss sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
 
 * The clamp diode takes the surplus mean current of a pixel below the mean,

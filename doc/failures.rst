@@ -402,3 +402,61 @@ stated.
        tolerance stopped up to 0.4 mV off on V(vout), 0.007 pitch; the
        transient staircase and op were exact.
      - The model's dc decks set reltol = 1e-6.
+   * - op amp input range
+     - A pfet_01v8 pair in place of the 128/4 low-threshold pair, 512/2
+       units with the wells on their common source, put the source at
+       1.58 V on slow_cold at 1.62 V with the inputs at 0.5 V, and 256/4
+       units put it above vdd (scratch runs of one device at 4 uA).
+     - The kit's pfet_01v8 threshold falls with L, so each side is four
+       512/0.5 units. The source then sits at 1.44 V there with the wells
+       on vdd, and the tail (256/1 from its own 32/1 diode) keeps 7.4 uA
+       with 0.18 V.
+   * - op amp stability, pair wells on st
+     - With the 1024 um^2 pair in wells tied to its common source and the
+       compensation of the low-threshold op amp, loop_output read 29 deg on
+       slow_cold and 30 deg on fast_hot, and loop_reference -79 deg with
+       three crossings near 5 MHz. A 100 pF test capacitor on mid brought
+       fast_hot from -149 to 25 deg, so the gate-to-well capacitance was
+       coupling st into mid, which all three op amps share.
+     - Pair wells on vdd, Miller capacitor 28 x 28 um with a 30 um nulling
+       resistor, lead capacitor 12 x 12 um, and a 20 pF bypass on mid.
+       Larger Miller capacitors (up to 56 x 56 um) made the output loops
+       worse, because the slower op amps brought the unit-current loop
+       close to ringing.
+   * - loop_reference operating point
+     - The bench set the tail gate near 0.52 V for Newton, which is 70 mV
+       low on slow_cold. There every point at share 0.1 went through gmin
+       and source stepping to the transient fallback.
+     - Before each point the loop is opened and the tail gate held on a
+       replica of the tail device, and the closed-loop solve starts from
+       that voltage. No point on typical, slow_cold or fast_hot falls back.
+   * - difference node at k = 4/3
+     - With three 8/4 units under 16/1 low-threshold units the rectifier's
+       larger current pulled the difference node to 0.13 V at 10 uA,
+       width 2.00, on slow_cold, and the upper device kept 20 mV of V_DS
+       (65 mV at k = 2).
+     - Lower devices of 32/1 (the same area) lower the stack by 50 mV and
+       restore 65 mV.
+   * - divider floor at k = 4/3
+     - The floor scaled with the input sum (8 kohm times 22.5 uA plus the
+       sum) left the shift at 0.051 pitch at typical, with the reading
+       moving away from the centre at 10 uA. The output pair now runs at
+       2/3 of its former current density, so the floor no longer
+       compensated the same inversion level. 7 kohm read 0.058, 9 kohm
+       0.044 and 10 kohm 0.038.
+     - 10 kohm times (18 uA plus the sum), 0.18 to 0.39 V, shift 0.038.
+       The line ends still regulate within 0.1 mV at 10 uA, width 2.00,
+       on slow_cold.
+   * - settling at k = 4/3
+     - A dark pixel's surplus mean current grew to 1.5 times its former
+       value, beyond the 45 nA that the clamp rail sinks, so the dark
+       difference nodes rose to vdd again and settling on slow_cold took
+       5.65 us.
+     - The rail sinks about 68 nA (0.63/16.8 units), 5.25 us, and the mid
+       bypass brings it to 4.91 us.
+   * - op amp loads of lower transconductance
+     - Loads of 16/8 with a 64/8 driver cut the op amp offset from 0.50 to
+       0.41 mV sigma (30 samples), but the mirror pole fell, loop_output
+       read 44.7 deg at ff, 1.62 V, 105 C and loop_reference found no
+       operating point there.
+     - Not taken. The loads stay 32/4 with a 128/4 driver (0.50 mV).
