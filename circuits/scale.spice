@@ -73,11 +73,13 @@ xcf2  out2  fb2  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * (R*Cf, 0.8 MHz) left 38 deg of margin.
 xci  tail  sum  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* mid bypass, 20 pF
+* mid bypass, 10 pF
 * The three op amps' 1024 um^2 input pairs couple their common sources
 * into mid, which all three share, and mid recovers through 200 kohm.
-* Without it the unit-current loop needed 25 pF in Ci to keep 45 deg at
-* ss with RC low, and settling on slow_cold took 5.25 us against 4.91 us.
-xcmid mid  vss  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Without it settling on slow_cold took 5.25 us with Ci at 25 pF, which
+* the unit-current loop then needed for 45 deg at ss with RC low. 20 pF
+* settled in 4.91 us but took start-up on slow_cold to 20.4 us, because
+* mid charges through the same 200 kohm.
+xcmid mid  vss  sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
 .ends

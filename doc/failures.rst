@@ -419,7 +419,7 @@ stated.
        fast_hot from -149 to 25 deg, so the gate-to-well capacitance was
        coupling st into mid, which all three op amps share.
      - Pair wells on vdd, Miller capacitor 28 x 28 um with a 30 um nulling
-       resistor, lead capacitor 12 x 12 um, and a 20 pF bypass on mid.
+       resistor, lead capacitor 12 x 12 um, and a 10 pF bypass on mid.
        Larger Miller capacitors (up to 56 x 56 um) made the output loops
        worse, because the slower op amps brought the unit-current loop
        close to ringing.
@@ -452,11 +452,18 @@ stated.
        value, beyond the 45 nA that the clamp rail sinks, so the dark
        difference nodes rose to vdd again and settling on slow_cold took
        5.65 us.
-     - The rail sinks about 68 nA (0.63/16.8 units), 5.25 us, and the mid
-       bypass brings it to 4.91 us.
+     - The rail sinks about 68 nA (0.63/16.8 units), 5.25 us, and a 10 pF
+       bypass on mid brings it to 4.95 us. A 20 pF bypass settled in
+       4.91 us but took start-up on slow_cold to 20.4 us, and 10 pF from
+       mid to vref with 10 pF to vss took it to 25.6 us.
    * - op amp loads of lower transconductance
      - Loads of 16/8 with a 64/8 driver cut the op amp offset from 0.50 to
        0.41 mV sigma (30 samples), but the mirror pole fell, loop_output
        read 44.7 deg at ff, 1.62 V, 105 C and loop_reference found no
        operating point there.
      - Not taken. The loads stay 32/4 with a 128/4 driver (0.50 mV).
+   * - model bench, back-half run
+     - With 300 um^2 loop devices the divider's input node at 40 nA (sum
+       0.4 uA, share 0.1) still moved after its 20 us dwell, and the bench
+       stopped at typical.
+     - The 60 us dwell applies below 60 nA on an input.

@@ -151,7 +151,57 @@ the unit-current loop's margin at the crossings (the design failure notes).
 offset_opamp then reads 0.80 mV sigma (30 samples), so the op amps' share
 is unchanged, and the sign-off run on a clean clone reads 0.386 pitch.
 
-4 Outcome
+4 Divider of 300 um^2 and regular-threshold op amps
+===================================================
+
+The divider's loop devices are two 600/0.25 units (300 um^2), the pixel
+copies run at k = 4/3 with a 133 kohm line, and each op amp has a
+pfet_01v8 pair of 1024 um^2 with 32/4 loads. The line ends are unchanged.
+The sensitivities were measured again on this circuit (divider_output
+0.1048 and 0.0843, end_reference 0.1351 and 0.1339, opamp1 0.0281 and
+0.0161, opamp2 and opamp3 0.0291 and 0.0179). The table gives the budget
+with the offsets of 30 samples of each bench at typical (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Offset sigma
+     - Reading sigma (pitch)
+   * - line-end difference
+     - 0.723 mV (unchanged)
+     - 0.098
+   * - divider loop
+     - 0.630 mV (offset_divider)
+     - 0.066
+   * - op amps 1 to 3
+     - 0.504 mV each (offset_opamp)
+     - 0.025
+   * - pixel chains
+     - 
+     - about 0.02
+   * - line segments
+     - 
+     - 0.011
+   * - root sum of squares
+     - 
+     - 0.123
+   * - predicted figure (0.0525 + 2.6 x RSS)
+     - 
+     - 0.372
+   * - measured figure (30 samples, core extracted, the rest schematic)
+     - 
+     - 0.372
+
+The divider and the op amps remain above their shares of 0.057 and 0.020.
+The divider's 0.63 mV is within the sampling spread of the 0.56 mV that the
+kit's coefficients give for 300 um^2 with the cascodes, and the op amps'
+loads of 128 um^2 carry most of their 0.50 mV. Loads of 16/8 read 0.41 mV
+but cost the output loop its margin at ff, 1.62 V and 105 C (the design
+failure notes). With the line ends at their servo's share of 0.015 the
+same budget predicts 0.0525 + 2.6 x 0.076 = 0.25 pitch.
+
+5 Outcome
 =========
 
 The row needs a random sigma of about (0.25 - 0.07)/2.6 = 0.069 pitch. The

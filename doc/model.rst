@@ -164,7 +164,7 @@ pattern's mean and at most 5 uA.
 
 The second run holds the divider, the three op amps and the scale network,
 with the end currents from sources over ratios 0.03 to 0.97 and sums of
-0.15 to 10 uA. Below 0.15 uA of sum the divider's leakage at 105 C takes
+0.15 to 20 uA. Below 0.15 uA of sum the divider's leakage at 105 C takes
 over (a ratio of 0.5 read 0.43 at 0.05 uA on fast_hot), which the model
 does not hold. The third run is the same circuit with steps of I_B between
 shares of 0.25 and 0.75 at sums of 0.15 and 1.5 uA.

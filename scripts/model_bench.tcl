@@ -252,15 +252,18 @@ foreach pattern $patterns {late early} [read_times $front_dwells] {
 set points {}
 # Below 0.15 uA of sum the divider's leakage at 105 C takes over (0.43 for
 # a ratio of 0.5 at 0.05 uA on fast_hot), which the model does not hold.
-foreach sum {0.15e-6 0.4e-6 1e-6 3e-6 10e-6} {
+# At k = 4/3 a 10 uA spot of width 2.00 puts 19.4 uA on the line, so the
+# sums reach 20 uA.
+foreach sum {0.15e-6 0.4e-6 1e-6 3e-6 10e-6 20e-6} {
     set shares {0.03 0.1 0.25 0.5 0.75 0.9 0.97}
     if {$sum < 0.4e-6} { set shares {0.1 0.25 0.5 0.75 0.9} }
     foreach share $shares {
         lappend points [list [expr {$sum*(1 - $share)}] [expr {$sum*$share}]]
     }
 }
+# The divider's 300 um^2 input nodes need 60 us below 60 nA on an input.
 set back_dwells [lmap point $points {
-    expr {min([lindex $point 0], [lindex $point 1]) < 40e-9 ? 60e-6 : 20e-6}
+    expr {min([lindex $point 0], [lindex $point 1]) < 60e-9 ? 60e-6 : 20e-6}
 }]
 set back_stop [total $back_dwells]
 

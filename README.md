@@ -102,21 +102,21 @@ extraction in every sign-off run; spot_front holds wiring only.
 
 | Cell | Function |
 |---|---|
-| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 1/2 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
+| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 3/4 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
 | spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node |
 | spot_rectifier | PMOS diode on the difference node and its unit output into a line tap, each a pfet_01v8 under an lvt device on the same gate so that the output copies the diode at every tap voltage |
-| spot_line | res_high_po line, 6.25 kohm half segments at the ends and 15 x 12.5 kohm between taps, 200 kohm in all |
+| spot_line | res_high_po line, 4.17 kohm half segments at the ends and 15 x 8.33 kohm between taps, 133 kohm in all |
 | spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more with a 24/4 NMOS pair and low-threshold loads over 150 kohm |
-| spot_divider | nfet_01v8 translinear divider, each loop device two 400/0.25 units (200 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 12 kohm at 15 uA plus the input sum |
-| spot_opamp | Two-stage Miller amplifier with a 128/4 low-threshold PMOS input pair and 0.25 pF from output to inverting input, three instances |
-| spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor |
+| spot_divider | nfet_01v8 translinear divider, each loop device two 600/0.25 units (300 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 10 kohm at 18 uA plus the input sum |
+| spot_opamp | Two-stage Miller amplifier with a pfet_01v8 input pair of four 512/0.5 units a side (1024 um^2), 32/4 loads and 0.35 pF from output to inverting input, three instances |
+| spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor, 10 pF on mid |
 | spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from an nfet diode and 225 kohm at 2 uA |
 
 The first cut departs from the plan in several places, each recorded with
 its cause in doc/failures.rst. The divider inputs are cascoded diodes
 rather than active diodes, its devices sit in isolated p-wells (deep n-well
-in layout) rather than on the substrate, and the pixel copies run at k = 2
-with a 200 kohm line rather than k = 4 and 400 kohm. Op amp 1 integrates on a 20 pF capacitor in spot_scale. V_END
+in layout) rather than on the substrate, and the pixel copies run at k = 4/3
+with a 133 kohm line rather than k = 4 and 400 kohm. Op amp 1 integrates on a 20 pF capacitor in spot_scale. V_END
 is made from an nfet diode and 225 kohm at 2 uA. Each conveyor carries a
 keep-alive current and clamps its difference node, so that a dark pixel
 turns on within the settling time at -40 C.
