@@ -106,6 +106,16 @@ Six further crossings of the ranges (ff and ss at 1.62 V and 105 C, ff at
 1.98 V and -40 C, and the passives opposite the transistors) are covered by
 `make crossings` in doc/crossings.rst, where every row is met.
 
+The line's headroom is least on slow_cold at 10 uA, where no row reaches.
+With a 10 uA spot of width 2.00 the taps reach 1.08 to 1.49 V, and the
+rectifier output of the brightest tap keeps only 1.4 mV across its
+low-threshold cascode, so it leaves saturation. The line ends still
+regulate within 0.1 mV, and the reading errs up to 0.152 pitch (0.142 with
+k = 2 and the 200 kohm line). Keeping the taps below the rectifier's limit
+near 1.37 V would need R_line near 95 kohm or V_END about 0.12 V lower.
+These figures come from a copy of the peak bench at 10 uA, core extracted,
+run outside CI.
+
 5 Electrical characteristics
 ============================
 
