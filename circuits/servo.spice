@@ -32,19 +32,21 @@ xsrb    rb     held   gb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=
 * integrator through it.
 xtail1  cs     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=10   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* 2000 um^2 each for 0.076 mV sigma, in weak inversion. The bulk is tied
-* to the common source (isolated p-well, deep n-well in layout), so the
-* inputs carry no common-mode charge from the line ends.
-xin1    c1     ga     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
-xin2    c2     gb     cs     cs   sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+* 2000 um^2 each for 0.076 mV sigma, in weak inversion, on the substrate.
+* Tied to the common source, the pair's well carried the gates with it,
+* and as the common source settled after the ramp it pulled the inputs
+* 30 mV below the precharge, which they then drew back from the line ends
+* at release. On the substrate the gates load their filters, which the
+* precharge buffer charges during the hold.
+xin1    c1     ga     cs     vss  sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
+xin2    c2     gb     cs     vss  sky130_fd_pr__nfet_01v8      w=100  l=20   ad=29     as=29     pd=200.58 ps=200.58
 
-* Low-threshold cascodes on V_END, in the pair's well. They sit a
-* threshold difference (0.15 to 0.25 V) above the common source, which
-* keeps the pair saturated, and they raise the integrator's resistance
-* from about 40 Mohm, where the output stage's 0.035 V/V left 19 dB of
-* loop gain at 0.1 Hz.
-xcas1   d1     vend   c1     cs   sky130_fd_pr__nfet_01v8_lvt  w=50   l=2    ad=14.5   as=14.5   pd=100.58 ps=100.58
-xcas2   nint   vend   c2     cs   sky130_fd_pr__nfet_01v8_lvt  w=50   l=2    ad=14.5   as=14.5   pd=100.58 ps=100.58
+* Low-threshold cascodes on V_END. They sit a threshold difference (0.15
+* to 0.25 V) above the common source, which keeps the pair saturated, and
+* raise the integrator's resistance from about 40 Mohm, where the output
+* stage's 0.035 V/V left 16 to 19 dB of loop gain at 0.1 Hz.
+xcas1   d1     vend   c1     vss  sky130_fd_pr__nfet_01v8_lvt  w=50   l=2    ad=14.5   as=14.5   pd=100.58 ps=100.58
+xcas2   nint   vend   c2     vss  sky130_fd_pr__nfet_01v8_lvt  w=50   l=2    ad=14.5   as=14.5   pd=100.58 ps=100.58
 
 * Low-threshold mirror, 1800 um^2 a side in three 30/20 units. At W/L = 15
 * the loads' Vsg fell to 44 mV on fast_hot, below the 4 U_T they need to
