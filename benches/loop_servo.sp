@@ -1,4 +1,4 @@
-* loop_servo.sp  offset servo loop gain through end A, 10 nA to 12 uA
+* loop_servo.sp  offset servo loop gain through end A over the end currents
 .include ../circuits/bias.spice
 .include ../circuits/line.spice
 .include ../circuits/end.spice
@@ -76,22 +76,30 @@ cw_tail tail     vss      10f
 .control
 set num_threads=1
 
-* End currents at k = 4/3. At 10 uA peak, width 1.00 and x = 1.50 the
-* rectified currents (I_k - mean)+ total 18.0 uA, 15.7 uA of it weighted
-* toward end A, and the line carries 1/k = 3/4 of that, 11.8 uA. The
-* sweep runs from 10 nA to 12 uA at end A, with end B at 0.01 to 0.31 uA
-* as in loop_end. The servo's loop passes end A's amplifier alone, so the
-* case with end B bright is the same loop.
+* End currents as in loop_end, at k = 1 from the photodiode bench's spot
+* over the inner 12 pixels: the least of any row is 116 nA (0.5 uA, width
+* 1.00, x = 1.50), the largest at 10 uA is 22.4 uA (width 2.00, x = 1.50).
+* The pixel copies divide both by k. The servo's loop passes end A's
+* amplifier alone, so the case with end B bright is the same loop.
 let worst = 1000
 let slowest = 0
 let fastest = 1e9
 let count = 0
 let points = 0
-foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1.2e-5
+let k = 4/3
+let least = 0.116e-6/k
+let largest = 22.4e-6/k
+let steps = 8
+
+let step = 0
+while step le steps
+  let target = least*(largest/least)^(step/steps)
+  set target_text = "$&target"
+  let step = step + 1
   let points = points + 1
 
-  let ia = $target
-  let total = 0.32e-6
+  let ia = target
+  let total = 32*least
   if ia*32/31 gt total
     let total = ia*32/31
   end
@@ -145,7 +153,7 @@ foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1.2e-5
     alter @v.xservo.vloopn[acmag] = 0
     if nfall gt 0
       let tau = 1e6/(2*pi*fcross)
-      echo "I_A $target A: correction $correction_text nA, loop $&loop_db dB at 0.1 Hz, $&nfall crossing(s), last at $&fcross Hz (time constant $&tau us), margin $&margin deg"
+      echo "I_A $target_text A: correction $correction_text nA, loop $&loop_db dB at 0.1 Hz, $&nfall crossing(s), last at $&fcross Hz (time constant $&tau us), margin $&margin deg"
       let count = count + 1
       if margin lt worst
         let worst = margin
@@ -157,10 +165,10 @@ foreach target 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1.2e-5
         let fastest = tau
       end
     else
-      echo "I_A $target A: hold at $hold_text V, loop $&loop_db dB at 0.1 Hz, no 0 dB crossing"
+      echo "I_A $target_text A: hold at $hold_text V, loop $&loop_db dB at 0.1 Hz, no 0 dB crossing"
     end
   else
-    echo "I_A $target A: operating point not found or hold not released"
+    echo "I_A $target_text A: operating point not found or hold not released"
   end
   destroy all
 end
