@@ -12,7 +12,7 @@ vlvl  level 0 1.0
 
 .control
 set num_threads=1
-save v(vout) v(vref)
+save v(vout) v(vref) v(xdut.xservo.held)
 tran 20n 40u uic
 
 * an aborted or short transient gives no figure
@@ -31,10 +31,20 @@ else
     let last = vecmax(time*outside)
     let start = last*1e6
     print start
-    if last lt 35e-6
-      echo "startup_us = $&start"
+
+    * The offset servo's hold must have released early enough that the
+    * run sees the reading after the release.
+    let holding = v(xdut.xservo.held) gt 0.9
+    let release = 1e6*vecmax(time*holding)
+    echo "servo hold released at $&release us"
+    if release gt 30
+      echo "startup: the servo's hold had not released by 30 us, no figure"
     else
-      echo "startup: the reading had not settled 5 us before the end of the run, no figure"
+      if last lt 35e-6
+        echo "startup_us = $&start"
+      else
+        echo "startup: the reading had not settled 5 us before the end of the run, no figure"
+      end
     end
   end
 end

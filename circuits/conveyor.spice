@@ -99,13 +99,14 @@ xnf3b   diff   nd     nf3x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=
 * Keep-alive and difference-node clamp
 * ---------------------------------------------------------------------------
 
-* keep-alive, about 200 nA from nbias through one 0.84/16.8 unit
+* keep-alive, about 400 nA from nbias through one 1.68/16.8 unit
 * A dark pixel otherwise carries only its dark current, a few fA at -40 C,
 * and its top diode took about 5 us to turn on. Every pixel gets the same
-* current, so the mean subtraction removes it. At 50 nA the pixel chains'
-* turn-on and turn-off left the settling bench at 4.95 us on slow_cold,
-* at 100 nA 4.79 us and at 200 nA 4.65 us.
-xkeep1  pd      nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.84 l=16.8 ad=0.24   as=0.24   pd=2.26   ps=2.26
+* current, so the mean subtraction removes it. The dark pixels' chains
+* turn on and off faster with more of it: the settling bench on slow_cold
+* read 4.95 us at 50 nA, 4.79 us at 100 nA, 4.65 us at 200 nA and 4.47 us
+* at 400 nA.
+xkeep1  pd      nbias  vss     vss sky130_fd_pr__nfet_01v8      w=1.68 l=16.8 ad=0.49   as=0.49   pd=4.10   ps=4.10
 
 * clamp rail, one lvt follower below mean with about 45 nA
 xrail1  rail    nbias  railmid vss sky130_fd_pr__nfet_01v8      w=0.63 l=16.8 ad=0.18   as=0.18   pd=1.84   ps=1.84

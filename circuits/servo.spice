@@ -18,7 +18,7 @@ xrb     end_b  rb     vss         sky130_fd_pr__res_high_po    w=1    l=3150
 * the tap currents charge at power-up, see no load through the filters.
 * Tied to the precharge, each filter drew up to 100 nA from its end and
 * start-up took 2 us longer. They carry no current once closed, and are
-* low-threshold pfets because their 0.9 to 1.1 V leaves a regular device
+* low-threshold pfets because their 0.65 to 1.1 V leaves a regular device
 * with its n-well on vdd almost off at 1.62 V.
 xsra    ra     held   ga     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsrb    rb     held   gb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -69,44 +69,46 @@ xrs2    vdd    s2     vss         sky130_fd_pr__res_high_po    w=1    l=1970
 * charged the diode node and the integrator, 14 pF each, for over 10 us
 * after the ramp, with the pair in triode; its common source then fell
 * 0.15 V and drew the gates' charge from V_END through the precharge. The
-* bypass opens about 3 us before the switches, so the two nodes have
-* settled to the resistors' drop, together, at release.
+* bypass opens 1 to 6 us before the switches (slow_cold to fast_hot). The
+* two nodes then settle to the resistors' drop over about 11 us, and the
+* balance capacitor keeps them together while they do.
 xbs1    s1     early  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbs2    s2     early  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Integrating capacitor, 14 pF, for a loop time constant of at least
-* 40 us at the fastest corner. Both transconductances go as 1/U_T, so the
+* Integrating capacitor, 17.5 pF, for a loop time constant near 75 us,
+* which keeps a settling step's excursion under 0.01 pitch. Both transconductances go as 1/U_T, so the
 * loop is fastest on slow_cold. It stands well above the diode node's
 * 7 pF of load gate, whose common-mode moves it would otherwise copy.
 * At power-up the loads charge it through the reset within about 5 us.
 * Returned to vdd it started above the diode node's level with the loads
 * off, and the pair took 20 us to bring it down.
-xcint   nint   vss                sky130_fd_pr__cap_mim_m3_1   w=84   l=84
+xcint   nint   vss                sky130_fd_pr__cap_mim_m3_1   w=94   l=94
 
 * Balance capacitor. The diode node carries 6.6 pF of load gate and the
-* integrator 14.5 pF in all, so 7.9 pF more on the diode node lets both
+* integrator 18 pF in all, so 11.4 pF more on the diode node lets both
 * move together while the stage settles its common mode, as it does for
 * tens of us after power-up. Unbalanced, that settling reached the
 * integrator as a 3 mV correction.
-xcbal   d1     vss                sky130_fd_pr__cap_mim_m3_1   w=62   l=62
+xcbal   d1     vss                sky130_fd_pr__cap_mim_m3_1   w=76   l=76
 
 * ---------------------------------------------------------------------------
 * Output stage
 * ---------------------------------------------------------------------------
 
 * The pair compares the integrator with the mirror's diode node, which is
-* where the integrator sits with the pair balanced. Its tail, about 67 nA,
-* bounds the current into end A's amplifier and so the correction, at
-* 67 nA over that amplifier's input transconductance of 27 to 36 uS,
-* 1.9 to 2.5 mV. Its offset lies behind the integrator and only centres
+* where the integrator sits with the pair balanced. Its tail, about 83 nA,
+* bounds the current into end A's amplifier and so the correction, at 31,
+* 39 and 51 uV per nA on slow_cold, typical and fast_hot, to 2.6, 3.2 and
+* 4.2 mV, 3.5 sigma of the ends' difference or more. At 67 nA the bound
+* was 2.1 mV on slow_cold. Its offset lies behind the integrator and only centres
 * the range. An NMOS pair, because the diode node reaches 1.7 V on
 * fast_hot, where a PMOS pair above it starved its tail. During the hold
 * the integrator is reset onto the diode node, so the pair is balanced and
 * the correction stays within about 1 nA of zero. A tail switched off
 * during the hold let the source mirror turn on before the sink mirror at
 * release, and the correction swung by 30 nA (0.16 pitch at typical).
-xtail2a t2a    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=10   ad=0.15   as=0.15   pd=1.58   ps=1.58
-xtail2b cs2    vbn    t2a    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad=0.15   as=0.15   pd=1.58   ps=1.58
+xtail2a t2a    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=12   ad=0.15   as=0.15   pd=1.58   ps=1.58
+xtail2b cs2    vbn    t2a    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=12   ad=0.15   as=0.15   pd=1.58   ps=1.58
 xout1   p1     ngate  cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
 xout2   p2     dref   cs2    vss  sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58
 
@@ -172,7 +174,7 @@ xkrb    wrb    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=16   ad=
 * The hold node follows vdd up through 1 pF and a 0.1 uA pull-up, and the
 * four window outputs in series, with a fifth of a vbn unit at the foot,
 * pull it down once both ends regulate. The net 0.1 uA against 1 pF opens
-* the switches about 12 us after both ends enter the window, after the
+* the switches 10 to 16 us after both ends enter the window, after the
 * reading has settled and the servo's own stage has settled its common
 * mode, and a brief excursion of an end does not reach the switches.
 xpu     hold   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -207,27 +209,19 @@ xspb    gb     run    vpre   vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  
 xsps    ga     run    gb     vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Dummies on the opposite edge, each the size of the half channels that
-* its input sees, take back the switches' charge at release. The gates and
-* the well have little capacitance to ground, so without them the inputs
-* jumped 90 mV at release, drew it back from the line ends through 1 Mohm,
-* and the reading dipped by 0.8 pitch.
+* its input sees, take back the switches' charge at release. Without them,
+* with the pair in its own well, the inputs jumped 90 mV at release, drew
+* it back from the line ends through 1 Mohm, and the reading dipped by
+* 0.8 pitch.
 xdma    ga     run    ga     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xdmb    gb     run    gb     vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xdpa    ga     held   ga     vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xdpb    gb     held   gb     vpre sky130_fd_pr__pfet_01v8_lvt     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* 2 pF on each input. The pair's gate is bootstrapped by its well and
-* common source, so the switches' charge at release otherwise moved the
-* inputs by 90 mV, which they drew back from the line ends through
-* 1 Mohm. The filter's pole moves from about 4 us to 6 us, a decade above
-* the servo's crossover.
-xcga    ga     vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32
-xcgb    gb     vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32
-
-* Precharge buffer. The pair's gates and well take about 1.5 pC as its
-* common source settles after the ramp, and drawn from V_END directly that
-* pulled V_END down 40 mV and released it at the end of the hold, which
-* moved both line ends and the reading by 1.2 pitch. A unity-gain stage on
+* Precharge buffer. The pair's gates take their charge during the ramp,
+* and drawn from V_END directly that pulled V_END down 40 mV and released
+* it at the end of the hold, which moved both line ends and the reading by
+* 1.2 pitch. A unity-gain stage on
 * two vbn units supplies it instead. Its pair is long, because with 1 um
 * devices the unequal drain voltages left the precharge 40 mV low, and the
 * inputs drew that step from the line ends at release.

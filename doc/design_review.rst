@@ -368,3 +368,130 @@ The review did not reach the op amp input range and stability with the
 resistor body capacitance on fb, V_END against the end device's V_SG on the
 slow_cold corner, rectifier leakage at 105 C and the layout.
 These are left to the benches listed in the datasheet and to the next review.
+
+7 Review of the plan after the drawn core
+=========================================
+
+The plan for meeting mismatch with margin (the architecture, section 10)
+was reviewed from the specification, the plan and the figures on file, by
+working cases by hand, before the change was built. Its findings are
+below, numbered on from the earlier reviews. Figures in the last column
+come from the runs named there, with the core extracted and the other
+blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Mismatch read 0.386 pitch after three recorded attempts. The figure
+       follows 0.048 + 2.6 RSS with RSS 0.130 (line ends 0.098, divider
+       0.073, op amps 0.040, pixel chains 0.020).
+     - blocks mismatch
+     - A bounded line-end offset servo, divider loop devices of 300 um^2,
+       regular-threshold op amp pairs near 1024 um^2, k = 4/3.
+     - mismatch, 0.212 pitch (30 samples, typical); the budget in the
+       mismatch notes, attempts 4 and 5
+   * - 32
+     - Settling met its row by 0.6% (4.97 us on slow_cold), and 4-pitch
+       steps ending at x = 1.00 and 14.00 took 5.69 and 5.63 us.
+     - costs margin, fails beyond the bench's range
+     - The settling bench also runs the two edge steps, and the project
+       row settling_edge holds them to 5 us. The pixel chains' keep-alive
+       is 200 nA.
+     - settling 4.67 us; settling_edge 5.47 us, open after three
+       attempts (design failure notes)
+   * - 33
+     - The loop benches swept the current ranges of k = 4, while k = 2
+       doubled the end currents.
+     - false pass after any change of k
+     - loop_end, loop_divider, loop_reference and loop_servo take their
+       range from k, from the least end current of any row to the
+       largest at 10 uA.
+     - stability_end, stability_divider, stability_reference,
+       stability_servo
+   * - 34
+     - The datasheet said every row holds at the six crossings, but make
+       crossings ran only function, mean, stability and start-up.
+     - a claim beyond what was run
+     - make crossings also runs peak at every width, shift, settling and
+       supply, and the crossings table records every figure.
+     - make crossings, the crossings table
+   * - 35
+     - The line's headroom on slow_cold: at 10 uA, width 1.00 the taps
+       reached 1.30 to 1.52 V against the rectifier's limit near 1.37 V.
+     - costs margin
+     - R_line falls with k to keep R_line I_line. At 10 uA, width 2.00 on
+       slow_cold the taps still reach 1.08 to 1.49 V and the reading errs
+       0.152 pitch; about 95 kohm or V_END 0.12 V lower would be needed.
+       No row reaches 10 uA on slow_cold, so it is stated and left open.
+     - peak copy at 10 uA, width 2.00, slow_cold (datasheet, section 4)
+   * - 36
+     - loop_reference reached its operating point only through the
+       transient fallback.
+     - may hide a wrong state
+     - Each point starts from a tail replica with the loop held open and
+       then closes it. One crossing (ss, 1.62 V, 105 C) still falls back
+       at six points.
+     - the loop_reference log at every corner and crossing
+   * - 37
+     - The core was matched pairwise, not by centroid, even and odd columns
+       differed in wiring (tap capacitance 8.13 and 5.99 fF), the gaps
+       beside columns 1 and 15 had no dummies, and no substrate tap stood
+       between the n-well and the line.
+     - costs matching on silicon
+     - Every subtractor unit is two point-symmetric halves about the array
+       centre, rectifier halves are stacked diode, output, output, diode,
+       one column is drawn and repeated (taps 7.62 fF inside, 7.69 fF at
+       the ends), with gap dummies and a substrate tap row.
+     - core.toml (DRC, LVS, mean_gain at three corners); the layout plot
+   * - 38
+     - The servo's own input filter held it at its limit after power-up:
+       on slow_cold the ends differ by about 100 mV for a microsecond,
+       and a 1 Mohm filter keeps 25 mV of it.
+     - blocks startup
+     - The servo is held during power-up: inputs precharged from a buffer
+       on V_END and shorted, integrator reset, correction near zero, until
+       both line ends have been within a window of V_END for about 10 us.
+     - startup at three corners and at the crossings; the power-up run of
+       the worst mismatch sample
+   * - 39
+     - A servo of 3 to 5 us would take 0.6 to 1.0 mV of the ends' step
+       error, 0.08 to 0.14 pitch.
+     - blocks settling
+     - Time constant of 75 to 80 us at every corner.
+     - servo_excursion 0.0081 pitch (settling, slow_cold); stability_servo
+   * - 40
+     - A 3 to 5 us servo behind its 4 us filter keeps 45 to 60 deg.
+     - costs margin
+     - The 75 to 80 us servo keeps 80 deg or more.
+     - stability_servo, 81.5 to 85.3 deg at three corners
+   * - 41
+     - k = 1 with 300 um^2 loop devices raises the divider's inversion
+       level by 1.33 and extrapolates to a shift of 0.053 to 0.054 pitch.
+     - blocks shift
+     - k = 4/3 with 300 um^2 at L = 0.25.
+     - shift 0.038 pitch (typical)
+   * - 42
+     - The divider's share closes only at 300 um^2.
+     - costs margin
+     - Loop devices of two 600/0.25 units, cascodes as they were.
+     - offset_divider, 0.630 mV sigma (30 samples)
+   * - 43
+     - The op amps' offset comes mostly from the 128/4 low-threshold pairs.
+     - costs margin
+     - Regular-threshold pairs of four 512/0.5 units a side (1024 um^2)
+       and 32/4 loads; loop_reference and loop_output rerun at every
+       corner and crossing.
+     - offset_opamp, 0.504 mV sigma (30 samples); stability_reference
+       48.3 deg at the worst crossing, stability_output 56.1 deg
+   * - 44
+     - Line segments that keep their width while R_line falls lose area.
+     - minor
+     - Segments widened to 1.73 um at 43.13 um, the same area.
+     - mismatch

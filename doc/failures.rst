@@ -418,11 +418,14 @@ stated.
    * - offset servo, loads
      - With W/L = 15 low-threshold loads the loads' Vsg fell to 44 mV on
        fast_hot, below saturation, and the first stage's gain fell to 11.
-       Cascodes on the pair left it in triode on slow_cold, where V_END is
-       1.07 V (loop gain 8 dB), and at power-up their middle nodes floated
-       above vdd.
-     - Three 30/20 low-threshold units a side, no cascodes; 13 to 20 dB of
-       loop gain at 0.1 Hz.
+       Cascodes on the pair, with its well on the common source, left it
+       in triode on slow_cold, where V_END is 1.07 V (loop gain 8 dB), and
+       at power-up their middle nodes floated up to 3 V and threw 70 mV
+       into the inputs when they came down at release.
+     - Three 30/20 low-threshold units a side. Without cascodes the loop
+       had 16 to 19 dB at 0.1 Hz and left the ends 0.148 mV sigma apart;
+       with the pair on the substrate, low-threshold 50/2 cascodes on
+       V_END give 26 to 37 dB (loop_servo, three corners).
    * - offset servo, models
      - nfet_01v8 of 0.42/20 gave NaN on ss, and the kit's models end at
        L = 20 um.
@@ -430,31 +433,57 @@ stated.
    * - offset servo in the front end, power-up
      - In the start-up bench the servo's common source was coupled up with
        V_END during the ramp and its 100 nA tail took 30 us to pull it
-       back; an nfet reset and nfet precharge switches could not close near
-       vdd or at 1.07 V on slow_cold; the 4 pF integrator took 100 us to
-       charge; the diode node's 6.6 pF against the integrator's 14.5 pF
-       turned the stage's slow common-mode settling into a 3 mV correction;
-       the precharge drew the gates' charge from V_END; the switches' charge
-       at release moved the gates and well by 0.1 to 0.2 V, which the inputs
-       drew back from the line ends. Each was mended in turn (400 nA tail,
-       pfet resets, balance capacitor, source-resistor bypass, precharge
-       buffer, dummies, series switches), and start-up read 13.57 us at
-       typical and 12.93 us on fast_hot, but 23.7 us on slow_cold, where
-       nfet switches with their gates at 1.62 V barely close at V_END of
-       1.07 V, and 12.97 to 23.4 us at the six crossings, three above
-       20 us. Regular pfet switches in their own n-wells closed there but
-       moved the gates by 0.2 V at release, and start-up read 22.2 us at
-       typical.
-     - Open. The servo is a cell with its own benches, and its wiring into
-       the front end is kept as a patch, not applied.
-   * - offset servo in the front end, settling
-     - With the servo wired in, the settling bench on slow_cold read
-       5.45 us against 4.97 us without it, and the correction moved by
-       0.10 to 0.19 mV on the six steps (0.013 to 0.025 pitch, against
-       0.01). Behind 62.5 kohm alone, end A's input gate kicked its
-       reference by 1 mV on every step.
-     - 10 pF from the correction node to V_END took the kick to 0.1 to
-       0.19 mV; the rest is open.
+       back; an nfet reset could not close near vdd; the 4 pF integrator
+       took 100 us to charge; the diode node's 6.6 pF against the
+       integrator's 14.5 pF turned the stage's slow common-mode settling
+       into a 3 mV correction; the precharge drew the gates' charge from
+       V_END; the switches' charge at release moved the gates and well by
+       0.1 to 0.2 V, which the inputs drew back from the line ends. Each
+       was mended in turn (400 nA tail, pfet resets, balance capacitor,
+       source-resistor bypass, precharge buffer, dummies, series
+       switches), and start-up read 13.57 us at typical and 12.93 us on
+       fast_hot, but 23.7 us on slow_cold and 12.97 to 23.4 us at the six
+       crossings, three above 20 us.
+     - The three rows below.
+   * - offset servo precharge at 1.07 V
+     - On slow_cold the nfet precharge switches, with their gates at
+       1.62 V, stayed open at V_END of 1.07 V. Regular pfet halves stayed
+       open too, with 1.04 V of gate drive and 0.55 V of back bias from
+       their n-well on vdd. Regular pfets in their own n-wells moved the
+       gates by 0.2 V at release (start-up 22.2 us at typical).
+     - Low-threshold pfet halves with their n-well on the precharge; the
+       inputs then sat at the precharge through the hold.
+   * - offset servo pair well
+     - With the pair's well on its common source the gates rode on the
+       well. The common source settled for 10 us after the ramp on its
+       400 nA tail, pulled the precharge buffer 20 to 30 mV low, and at
+       release the inputs drew that back from both line ends through
+       1 Mohm (the reading dipped to 1.79 at x = 2.00 and start-up read
+       25.1 us on slow_cold). 2 pF on each input only slowed the
+       recovery (30.1 us), and inputs left on the line ends through the
+       hold, shorted together, drew 250 nA from each end and broke the
+       reading during the hold.
+     - The pair sits on the substrate, and the buffer charges its gates
+       during the hold. Start-up 15.2 us typical, 16.9 us slow_cold,
+       15.0 us fast_hot (startup, three corners).
+   * - offset servo correction into V_END
+     - The correction entered as a current into 62.5 kohm on end A's own
+       reference. On every step end A's input gate kicked that reference
+       alone, while a shared V_END turns both ends' kicks into a common
+       move. Settling on slow_cold read 5.45 us against 4.97 us without
+       the servo, and the correction moved by 0.10 to 0.19 mV a step
+       (0.013 to 0.025 pitch) even with 10 pF from the correction node to
+       V_END. A matching 62.5 kohm and 10 pF on end B's reference did not
+       help (5.43 us, against 5.09 us with the correction disconnected).
+     - The correction is a current into end A's first-stage output (31 to
+       51 uV per nA), both ends keep the shared V_END, and the servo's
+       excursion fell to 0.008 pitch.
+   * - offset servo output tail switched off
+     - With the output pair's tail switched off during the hold, its source
+       mirror turned on before its sink mirror at release and the
+       correction swung by 30 nA, 0.16 pitch at typical.
+     - The tail stays on; the integrator reset onto the diode node keeps
+       the correction within about 1 nA of zero during the hold.
    * - core LVS, subtractor in halves
      - The first sign-off run of the core drawn with 2/4 halves stopped LVS,
        extraction and the mean-gain row before any comparison, on
@@ -529,3 +558,21 @@ stated.
        0.4 uA, share 0.1) still moved after its 20 us dwell, and the bench
        stopped at typical.
      - The 60 us dwell applies below 60 nA on an input.
+   * - settling margin, attempts 1 to 3
+     - Settling on slow_cold read 4.95 us with 50 nA of keep-alive at
+       k = 4/3 (aim 4.5 us). Dark pixels' chains turn on and off slowly at
+       that current. Attempt 1, 100 nA of keep-alive: 4.79 us. Attempt 2,
+       200 nA: 4.65 us (4.67 us with the servo). Attempt 3, 400 nA: see
+       the settling note in the datasheet.
+     - 200 nA of keep-alive in the product.
+   * - edge settling, attempts 1 to 3
+     - Steps of 5.00 to 1.00 and 10.00 to 14.00 pitch took 5.55 and
+       5.53 us on slow_cold at k = 4/3. A clamp rail of about 90 nA in
+       place of 45 nA took 5.41 and 5.33 us at an earlier state,
+       100 nA of keep-alive 5.49 and 5.41 us and 200 nA 5.37 and 5.27 us.
+       After the rectifiers have settled the reading follows the divider's
+       B input node, whose time constant is C n U_T / I_B with about
+       2.1 pF at I_B near 64 nA (0.85 to 1.25 us), and a 0.04 pitch
+       band at x = 1.00 needs about 3.6 of them.
+     - Open, listed in signoff/pending with its best figure.
+
