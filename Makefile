@@ -61,7 +61,7 @@ plot-settling: layout
 # gives no figure is not. The peak bench runs at its four widths without
 # samples, and the rows that name typical alone run at every crossing.
 CROSSINGS := slow_cold,fast_hot_1v62,slow_hot_1v62,fast_cold_1v98,slow_cold_rc_low,fast_hot_rc_high
-CROSSING_BENCHES := mean loop_conveyor loop_end loop_divider loop_reference loop_output startup function \
+CROSSING_BENCHES := mean loop_conveyor loop_end loop_divider loop_reference loop_output loop_servo startup function \
     peak shift settling supply
 crossings: layout
 	mkdir -p build/crossings

@@ -21,6 +21,14 @@ The parameters are fitted at each corner from short runs of the blocks,
 made through signoff by the model bench on the same netlists as every other
 row (the core extracted). No parameter is typed in by hand.
 
+The line-end offset servo has no term of its own. The model has no
+mismatch, and without mismatch the servo only nulls the small systematic
+difference between the two line ends. The front-half block run holds the
+servo with both line ends, so the fitted end_offset already carries that
+difference. The servo's slow settling after power-up matters only with
+mismatch, and the datasheet states it from a transistor run of the worst
+mismatch sample.
+
 2 Equations
 ===========
 

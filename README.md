@@ -19,18 +19,19 @@ The signal path is shown below. Every current is a copy, never a shared
 branch.
 
 ```
- pd0..pd15     16 x conveyor         core                          divider and output
- photodiode -->[regulated cascode]--I/2--> mean bus -->[subtractor 16:1]
- cathodes                        --I/2--> diff k <-- mean/2
-                                            |
-                                     [rectifier k] --(I_k - mean)+/2--> tap k of [res_high_po line]
-                                                                  end_a |                | end_b
-                                                               [end conveyor]    [end conveyor]
-                                                                   I_A |                | I_B
-                                         [translinear divider]  I_p = I_u I_B/(I_A + I_B)
-                                           | I_p            | I_n            ^ tail
-                                   [op amp 2 + R] --> vout  [op amp 3 + R] --> out2
-                                           +-- (vout + out2)/2 --> [op amp 1] --+   mid = vref/2
+ pd0..pd15     16 x conveyor          core                          divider and output
+ photodiode -->[regulated cascode]--3I/4--> mean bus -->[subtractor 16:1]
+ cathodes                        --3I/4--> diff k <-- 3 mean/4
+                                             |
+                                      [rectifier k] --3(I_k - mean)+/4--> tap k of [res_high_po line]
+                                                                   end_a |                | end_b
+                                                                [end conveyor]    [end conveyor]
+                                                         trim -->   I_A |                | I_B
+                                   [offset servo] <-- end_a, end_b (1 Mohm each)
+                                          [translinear divider]  I_p = I_u I_B/(I_A + I_B)
+                                            | I_p            | I_n            ^ tail
+                                    [op amp 2 + R] --> vout  [op amp 3 + R] --> out2
+                                            +-- (vout + out2)/2 --> [op amp 1] --+   mid = vref/2
  ibias --> [bias] --> vbn, vbp, vend
 ```
 
@@ -102,11 +103,12 @@ extraction in every sign-off run; spot_front holds wiring only.
 
 | Cell | Function |
 |---|---|
-| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 3/4 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
+| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 3/4 into the mean bus and the difference node, 400 nA keep-alive and a clamp on the difference node |
 | spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node, every unit in two halves |
 | spot_rectifier | PMOS diode on the difference node and its unit output into a line tap, each a pfet_01v8 under an lvt device on the same gate so that the output copies the diode at every tap voltage |
 | spot_line | res_high_po line, 4.17 kohm half segments at the ends and 15 x 8.33 kohm between taps, 133.3 kohm in all |
-| spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more with a 24/4 NMOS pair and low-threshold loads over 150 kohm |
+| spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more with a 24/4 NMOS pair and low-threshold loads over 150 kohm, its first-stage output brought out as a port for the offset servo |
+| spot_servo | Line-end offset servo: 1 Mohm filters from both line ends into a 100/20 NMOS pair (2000 um^2 a device) with low-threshold cascodes, a 17.5 pF integrator of about 80 us, and an output pair whose 83 nA tail bounds the correction current into end A's first stage; a self-timed hold (window detectors on both ends, a slow hold node, precharge buffer and switches) keeps it at zero correction until about 10 us after both ends regulate |
 | spot_divider | nfet_01v8 translinear divider, each loop device two 600/0.25 units (300 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 10 kohm at 18 uA plus the input sum |
 | spot_opamp | Two-stage Miller amplifier with a pfet_01v8 input pair of four 512/0.5 units a side (1024 um^2), 32/4 loads and 0.35 pF from output to inverting input, three instances |
 | spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor, 10 pF on mid |
@@ -119,7 +121,11 @@ in layout) rather than on the substrate, and the pixel copies run at k = 4/3
 with a 133 kohm line rather than k = 4 and 400 kohm. Op amp 1 integrates on a 20 pF capacitor in spot_scale. V_END
 is made from an nfet diode and 225 kohm at 2 uA. Each conveyor carries a
 keep-alive current and clamps its difference node, so that a dark pixel
-turns on within the settling time at -40 C.
+turns on within the settling time at -40 C. The offset servo corrects
+end A through a current into its amplifier's first stage rather than
+through a reference of its own, so that both ends keep the shared V_END,
+and its input pair sits on the substrate rather than in a well tied to its
+common source.
 
 The drawn core (below, 102.6 x 108.6 um) splits every subtractor and
 rectifier unit into two 2/4 halves. The 32 mean diode halves and the two
