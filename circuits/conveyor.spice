@@ -99,14 +99,16 @@ xnf3b   diff   nd     nf3x   vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=1    ad=
 * Keep-alive and difference-node clamp
 * ---------------------------------------------------------------------------
 
-* keep-alive, about 400 nA from nbias through one 1.68/16.8 unit
+* keep-alive, about 50 nA from nbias through two 0.42/16.8 units
 * A dark pixel otherwise carries only its dark current, a few fA at -40 C,
 * and its top diode took about 5 us to turn on. Every pixel gets the same
-* current, so the mean subtraction removes it. The dark pixels' chains
-* turn on and off faster with more of it: the settling bench on slow_cold
-* read 4.95 us at 50 nA, 4.79 us at 100 nA, 4.65 us at 200 nA and 4.47 us
-* at 400 nA.
-xkeep1  pd      nbias  vss     vss sky130_fd_pr__nfet_01v8      w=1.68 l=16.8 ad=0.49   as=0.49   pd=4.10   ps=4.10
+* current, so the mean subtraction removes it. More of it turns the dark
+* pixels' chains on and off faster (settling on slow_cold 4.81 us at
+* 100 nA, 4.67 us at 200 nA, 4.49 us at 400 nA), but from 100 nA on the
+* model bench no longer holds typical and slow_cold, and at 400 nA the
+* shift and the width-0.30 error on fast_hot are missed.
+xkeep1  pd      nbias  keepmid vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkeep2  keepmid nbias  vss     vss sky130_fd_pr__nfet_01v8      w=0.42 l=16.8 ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * clamp rail, one lvt follower below mean with about 45 nA
 xrail1  rail    nbias  railmid vss sky130_fd_pr__nfet_01v8      w=0.63 l=16.8 ad=0.18   as=0.18   pd=1.84   ps=1.84

@@ -560,16 +560,29 @@ stated.
      - The 60 us dwell applies below 60 nA on an input.
    * - settling margin, attempts 1 to 3
      - Settling on slow_cold read 4.95 us with 50 nA of keep-alive at
-       k = 4/3 (aim 4.5 us). Dark pixels' chains turn on and off slowly at
-       that current. Attempt 1, 100 nA of keep-alive: 4.79 us. Attempt 2,
-       200 nA: 4.65 us (4.67 us with the servo). Attempt 3, 400 nA: see
-       the settling note in the datasheet.
-     - 200 nA of keep-alive in the product.
+       k = 4/3 (aim 4.5 us), because the dark pixels' chains turn on and
+       off slowly at that current. Attempt 1, 100 nA: 4.81 us with the
+       servo. Attempt 2, 200 nA: 4.67 us. Attempt 3, 400 nA: 4.49 us, but
+       shift read 0.0585 pitch, the width-0.30 error 0.155 pitch on
+       fast_hot and model_agreement 0.056 (sign-off run of the servo
+       branch). From 100 nA on the model bench also missed 0.03 at
+       typical or slow_cold.
+     - 50 nA kept (4.97 us with the servo); the 4.5 us aim is not met.
+   * - model agreement on fast_hot, attempts 1 to 3
+     - After the divider of 300 um^2, k = 4/3 and the op amps of 1024 um^2
+       the model bench on fast_hot read 0.039 pitch, an S-shaped
+       difference near 1% of log-ratio gain (model low at x = 3.5, high at
+       11.5). Attempt 1, the back-half run cut back to 10 uA of sum:
+       0.048. Attempt 2, the offset servo's output disconnected: 0.040,
+       so the servo is not the cause. Attempt 3, keep-alive of 50, 100
+       and 200 nA: 0.039, 0.038 and 0.044 on fast_hot.
+     - Open, listed in signoff/pending with its best figure.
    * - edge settling, attempts 1 to 3
      - Steps of 5.00 to 1.00 and 10.00 to 14.00 pitch took 5.55 and
        5.53 us on slow_cold at k = 4/3. A clamp rail of about 90 nA in
        place of 45 nA took 5.41 and 5.33 us at an earlier state,
-       100 nA of keep-alive 5.49 and 5.41 us and 200 nA 5.37 and 5.27 us.
+       100 nA of keep-alive 5.49 and 5.41 us, 200 nA 5.37 and 5.27 us and
+       400 nA 5.19 and 5.09 us, which costs the shift and model rows.
        After the rectifiers have settled the reading follows the divider's
        B input node, whose time constant is C n U_T / I_B with about
        2.1 pF at I_B near 64 nA (0.85 to 1.25 us), and a 0.04 pitch

@@ -103,7 +103,7 @@ extraction in every sign-off run; spot_front holds wiring only.
 
 | Cell | Function |
 |---|---|
-| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 3/4 into the mean bus and the difference node, 400 nA keep-alive and a clamp on the difference node |
+| spot_conveyor | Regulated cascode on the photodiode cathode with a PMOS amplifier and a lag network, copies the pixel current at 3/4 into the mean bus and the difference node, 50 nA keep-alive and a clamp on the difference node |
 | spot_subtractor | PMOS mirror, 16-unit diode on the mean bus, one unit into each difference node, every unit in two halves |
 | spot_rectifier | PMOS diode on the difference node and its unit output into a line tap, each a pfet_01v8 under an lvt device on the same gate so that the output copies the diode at every tap voltage |
 | spot_line | res_high_po line, 4.17 kohm half segments at the ends and 15 x 8.33 kohm between taps, 133.3 kohm in all |
