@@ -23,20 +23,24 @@ digital flow, because there is no logic.
 ===============
 
 Each pixel's regulated-cascode conveyor holds its cathode and copies the
-photocurrent at 1/2 into a mean bus and a difference node. The drawn core
+photocurrent at 3/4 into a mean bus and a difference node. The drawn core
 removes the mean (16-unit subtractor), rectifies each difference into a tap
-of a 200 kohm res_high_po line, and the two regulated line ends deliver the
-end currents I_A and I_B. The divider and three op amps give
-V_OUT = V_REF·I_B/(I_A + I_B).
+of a 133 kohm res_high_po line, and the two regulated line ends deliver the
+end currents I_A and I_B. A slow offset servo compares the two line ends
+through 1 Mohm filters and corrects end A's amplifier by a bounded current
+into its first stage, so that the ends' mismatch does not reach the
+reading. The divider and three op amps give V_OUT = V_REF·I_B/(I_A + I_B).
 
 ::
 
- pd0..pd15 --> 16 x conveyor --I/2--> mean bus --> subtractor 16:1
-                             --I/2--> diff k <------ mean/2
+ pd0..pd15 --> 16 x conveyor --3I/4--> mean bus --> subtractor 16:1
+                             --3I/4--> diff k <------ 3 mean/4
                                         |
                                  rectifier k --> tap k of the line
                                            end A |        | end B
                                         line-end conveyor  line-end conveyor
+                                  trim --> (end A) |        |
+                          offset servo <-- end A, end B through 1 Mohm
                                               I_A |        | I_B
                               translinear divider, op amps 1 to 3 --> vout
  ibias --> bias --> gate biases, V_END, divider floor
@@ -103,8 +107,17 @@ amplitude puts the stated peak current into the pixel it is centred on.
      - low
 
 Six further crossings of the ranges (ff and ss at 1.62 V and 105 C, ff at
-1.98 V and -40 C, and the passives opposite the transistors) are covered by
-`make crossings` in doc/crossings.rst, where every row is met.
+1.98 V and -40 C, and the passives opposite the transistors) are run by
+`make crossings` into doc/crossings.rst. The table there was made on the
+circuit before the offset servo, the 300 um^2 divider and k = 4/3, and
+`make crossings` was not rerun on this circuit. On this circuit only
+start-up and the servo's loop were run at the six crossings (`signoff sim
+signoff/crossings/spot.toml startup loop_servo`, schematic with the core
+extracted): start-up took 13.4 to 18.5 us and the servo kept 80.6 to
+86.6 deg, with time constants of 48.7 us (ff, 1.98 V, -40 C) to 131 us
+(ss, 1.62 V, 105 C). loop_reference and loop_output were run at the
+crossings after the op amp change, with least margins of 48.3 and
+56.1 deg.
 
 The line's headroom is least on slow_cold at 10 uA, where no row reaches.
 With a 10 uA spot of width 2.00 the taps reach 1.08 to 1.49 V, and the
@@ -119,139 +132,100 @@ run outside CI.
 5 Electrical characteristics
 ============================
 
-The figures below come from the sign-off run of 2026-12-23 on a clean clone
-(`signoff run signoff/spot.toml`, called by .ci/run with an empty HOME). The
-core (subtractor, rectifiers and line) is simulated from its extracted
-layout, capacitance only, in every row. The other blocks are simulated from
-their schematics with junction areas and estimated wire loads, so every
-figure below is from the schematic with the core extracted, except the
-mean gain, which holds the extracted core alone. The reading error is taken
-over x = 1.50 to 13.50 with no trim. A dash marks a corner that the row does
-not name.
+The figures below come from `signoff run signoff/spot.toml` of 2026-12-23
+on the circuit of this datasheet (offset servo, divider of 300 um^2,
+k = 4/3). The core is simulated from its extracted layout, capacitance
+only, and the other blocks from their schematics with junction areas and
+estimated wire loads. Each figure is the worst over the corners the row
+names (typical, slow_cold and fast_hot unless stated). The reading error is
+taken over x = 1.50 to 13.50 with no trim.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 12 22
+   :widths: 46 16 16 22
 
    * - Parameter
      - Limit
-     - typical
-     - slow_cold
-     - fast_hot
+     - Worst figure
      - Status
    * - Reading error, width 0.30, 1 uA (pitch)
      - ≤ 0.15
-     - 0.102
-     - 0.097
-     - 0.137
+     - 0.134
      - met
    * - Reading error, width 0.50, 1 uA (pitch)
      - ≤ 0.15
-     - 0.048
-     - 0.057
-     - 0.087
+     - 0.084
      - met
    * - Reading error, width 1.00, 1 uA (pitch)
      - ≤ 0.15
-     - 0.007
-     - 0.031
-     - 0.050
+     - 0.059
      - met
    * - Reading error, width 2.00, 1 uA (pitch)
      - ≤ 0.15
-     - 0.187
-     - 0.161
-     - 0.235
-     - open, out of reach (section 9)
+     - 0.229
+     - open, out of reach (section 10)
    * - Reading error, width 2.00, x = 2.00 to 13.00 (pitch)
      - ≤ 0.15 (own row)
-     - 0.051
-     - 0.053
-     - 0.100
+     - 0.095
      - met
-   * - Shift over 0.5 to 10 uA, width 1.00 (pitch)
+   * - Shift over 0.5 to 10 uA, width 1.00, typical (pitch)
      - ≤ 0.05
-     - 0.046
-     - -
-     - -
+     - 0.039
      - met
-   * - Mismatch, mean + 3 sigma of 30 samples, width 0.50 (pitch)
+   * - Mismatch, mean + 3 sigma of 30 samples, width 0.50, typical (pitch)
      - ≤ 0.25
-     - 0.386
-     - -
-     - -
-     - open (section 7)
-   * - Settling to 0.04 pitch, 4-pitch steps, 0.5 uA (us)
-     - ≤ 5
-     - -
-     - 4.97
-     - -
+     - 0.173
      - met
-   * - Supply current, 10 uA, width 1.00 (uA)
+   * - Settling to 0.04 pitch, six 4-pitch steps, 0.5 uA, slow_cold (us)
+     - ≤ 5
+     - 4.97
+     - met
+   * - Settling, steps ending at x = 1.00 and 14.00, slow_cold (us)
+     - ≤ 5 (own row)
+     - 5.63
+     - open (section 10)
+   * - Offset servo's excursion on the six steps, slow_cold (pitch)
+     - ≤ 0.01 (own row)
+     - 0.0080
+     - met
+   * - Supply current, 10 uA, width 1.00, typical (uA)
      - ≤ 400
-     - 205.0
-     - -
-     - -
+     - 248.0
      - met
    * - Reading error in a transient, 1 uA, five positions (pitch)
      - ≤ 0.15
-     - 0.005
-     - 0.026
-     - 0.045
+     - 0.052
      - met
    * - Mean-subtraction gain of the core (extracted)
      - 0.97 to 1.03 (own row)
-     - 1.001
      - 1.003
-     - 0.997
      - met
    * - Start-up from a 10 us supply ramp (us)
      - ≤ 20
-     - 13.5
-     - 13.7
-     - 13.0
+     - 17.2
      - met
 
-Every feedback loop is held to 45 degrees of phase margin over the whole
-current range it carries. The least margins are below, from the same run.
+Every feedback loop is held to 45 degrees of phase margin over the current
+range it carries, taken from k. The least margins of the same run are:
+pixel conveyor 69.3 deg, line end 67.3 deg, divider input 73.8 deg,
+unit-current loop 51.0 deg, output amplifiers 57.2 deg and the offset
+servo 83.4 deg (time constant 75 to 82 us at the three corners).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Loop
-     - typical
-     - slow_cold
-     - fast_hot
-   * - Pixel conveyor, dark current to 10 uA (deg)
-     - 75.5
-     - 82.5
-     - 69.3
-   * - Line end, 10 nA to 7 uA (deg)
-     - 75.5
-     - 81.3
-     - 56.7
-   * - Line-end amplifier gain, least (dB)
-     - 86.3
-     - 82.2
-     - 85.7
-   * - Divider input, 20 nA to 14 uA (deg)
-     - 72.2
-     - 73.1
-     - 72.7
-   * - Unit-current servo (deg)
-     - 57.7
-     - 54.3
-     - 61.0
-   * - Output amplifiers into 2 pF (deg)
-     - 68.1
-     - 74.2
-     - 61.9
+With the worst of the 30 mismatch samples the offset servo settles over
+several of its time constants after power-up. The power-up run of that
+sample (benches/powerup.sp) was not completed on this circuit; an earlier
+version of the servo, with a 67 nA output tail, came within 0.25 pitch at
+23.5 us and within 0.04 pitch at 115.7 us on its worst of four samples at
+typical.
 
 6 Typical curves
 ================
 
 The curves below are made by `make plots` from the benches through
-`signoff sim`, with the core extracted and the other blocks schematic. The
+`signoff sim`, with the core extracted and the other blocks schematic.
+They were made on the circuit before the offset servo, the 300 um^2
+divider and k = 4/3, and were not redrawn on this circuit; section 5 gives
+this circuit's figures. The
 reading error against position is shown for the four widths at typical,
 with the spread over the three corners.
 
@@ -275,46 +249,13 @@ samples (typical, width 0.50).
 7 Matching
 ==========
 
-The reading's sensitivity to an offset was measured by planting a 1 mV
-source in a copy of the circuit (scripts/sensitivity.tcl, typical, width
-0.50, core extracted). The budget below uses the offsets of 30-sample runs
-of each block's offset bench. It is the product's column of the mismatch
-budget (doc/mismatch.rst), which also holds the three attempts.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Contributor
-     - Sensitivity (pitch/mV)
-     - Offset sigma
-     - Reading sigma (pitch)
-     - Allotted (pitch)
-   * - Line-end difference
-     - 0.135
-     - 0.72 mV
-     - 0.098
-     - 0.025
-   * - Divider loop
-     - 0.104
-     - 0.70 mV
-     - 0.073
-     - 0.040
-   * - Op amps 1 to 3
-     - 0.028 to 0.029
-     - 0.80 mV each
-     - 0.040
-     - 0.020
-   * - Pixel chains
-     - 
-     - 
-     - about 0.02
-     - 0.015
-
-The root sum of squares is about 0.13 pitch, which predicts about 0.41 for
-the mismatch row against the 0.386 measured. Meeting 0.25 needs end pairs
-of about four times and divider devices of about three times their present
-area, which the line-end loop's margin and the settling row do not allow in
-this architecture.
+The mismatch budget, with each contributor's offset from 30 samples of its
+offset bench and its measured sensitivity, is kept in the mismatch notes
+(doc/mismatch.rst, attempt 5). The line ends leave 0.127 mV sigma with the
+offset servo (0.017 pitch), the divider loop 0.630 mV (0.066 pitch) and
+each op amp 0.504 mV (0.025 pitch for the three). The root sum of squares
+of about 0.076 pitch predicts 0.247 for the mismatch row; the sign-off run
+measures 0.173.
 
 8 Behavioural model
 ===================
@@ -535,23 +476,23 @@ open items below are listed in signoff/pending with their reasons.
      - Reason
    * - Reading error, width 2.00
      - The specified algorithm alone errs 0.192 pitch at x = 1.50 and 13.50
-       (elevon-spot architecture, section 3.1). Three attempts are
-       recorded in the design failure notes; best figures 0.187, 0.161
-       and 0.229 pitch. Between x = 2.00 and 13.00 the error is within
-       0.100 pitch.
-   * - Mismatch
-     - 0.386 pitch against 0.25, three attempts with their budgets
-       (section 7 and doc/mismatch.rst); best figure 0.336 from larger end
-       pairs that left the line-end loop at 46 deg.
+       (elevon-spot architecture, section 3.1); three attempts are
+       recorded. signoff reads the locked out_of_reach entries as file
+       paths and reports an error, so the row is listed with a tool
+       reason.
+   * - Model agreement
+     - 0.039 pitch on fast_hot (0.018 typical, 0.022 slow_cold), missed
+       since the divider and op amp change; three attempts recorded in the
+       design failure notes.
+   * - Edge settling
+     - 5.63 us against 5 us (own row); three attempts recorded.
    * - Model stretch
-     - 0.060 pitch at slow_cold against the stretch goal of 0.05, which
+     - 0.095 pitch at slow_cold against the stretch goal of 0.05, which
        gates nothing.
 
-Three faults are planted by patches applied to a copy, and each is caught.
-Swapping the difference outputs of conveyors 1 and 2 fails the function
-row at typical (0.207 pitch). Leaving out one of the two units of the
-conveyor's mean-bus copy moves the model's mean path gain to 0.499 and
-fails the own row that holds it. Cutting the core's mean bus one column
-short fails LVS. The design review findings, with their failing cases and
-covering runs, are in doc/design_review.rst, and every design failure met,
-with its cause and fix, is in doc/failures.rst.
+Three faults are planted by patches applied to a copy, and each is caught:
+swapped difference outputs of conveyors 1 and 2 fail the function row at
+typical, a missing unit of the conveyor's mean-bus copy fails the model's
+mean path gain row, and a mean bus cut one column short fails LVS. The
+design review findings are in doc/design_review.rst and every design
+failure met, with its cause and fix, is in doc/failures.rst.

@@ -495,3 +495,73 @@ blocks as schematics.
      - minor
      - Segments widened to 1.73 um at 43.13 um, the same area.
      - mismatch
+
+8 Review of the offset servo
+============================
+
+The line-end offset servo and its power-up hold were reviewed by reading
+and hand arithmetic, with the kit's model files, after the servo was
+designed and before the whole sign-off run, by a reviewer who had no part
+in it. The reviewer found the switch states over V_END of 0.6 to 1.1 V,
+the order and size of the charge injected at release, the window
+detectors' margins, the loop's poles, the input leakage at 105 C (about
+2 pA of difference against 74 pA) and the headroom at both supply ends
+sound. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The correction's bound was 67 nA at 31 uV per nA on slow_cold,
+       2.08 mV, against 2.52 mV for 3.5 sigma of the ends' difference.
+     - costs margin
+     - Output tail of 83 nA (2.6, 3.2 and 4.2 mV at the three corners),
+       integrator and balance capacitors scaled to keep the time constant.
+     - offset_servo, 30 samples at slow_cold: largest correction 54.5 nA;
+       stability_servo
+   * - 46
+     - On fast_hot the sourcing correction might leave the mirror output
+       unsaturated, if the loads' V_SG is near 0.17 V.
+     - costs margin, if confirmed
+     - None made. The measured loop gain (26.5 dB at 0.1 Hz on fast_hot)
+       argues against it, and the 83 nA tail cuts the swing needed.
+     - offset_servo, 30 samples at fast_hot: 0.144 mV sigma left between
+       the ends
+   * - 47
+     - The source-resistor bypass opens 1 to 6 us before release, while
+       the stage's common mode settles over about 11 us, so an imbalance
+       of the two nodes' capacitance moves the correction after release.
+     - costs margin
+     - Not made. Start-up keeps 2.6 us of margin on slow_cold; the
+       comment states the real lead.
+     - startup at three corners and at the crossings
+   * - 48
+     - The precharge buffer's offset (about 2.3 mV sigma) draws a common
+       current from both ends at release.
+     - minor
+     - Not made. Start-up at three corners and the crossings stays within
+       20 us.
+     - startup
+   * - 49
+     - Stale comments: a bootstrapped input well, 0.9 to 1.1 V for the
+       series switches, a 3 us bypass lead, a 12 us hold.
+     - minor
+     - Comments mended; the pair on the substrate and the low-threshold
+       switch halves are recorded in the design failure notes.
+     - none
+   * - 50
+     - The start-up bench did not check that the hold released.
+     - minor
+     - The bench prints the release time and gives no figure if the hold
+       has not released by 30 us.
+     - startup (release at 20.3 to 20.8 us at three corners)
+
+The review did not reach the output tail's headroom on slow_cold by hand,
+a slow supply ramp or a supply step, or an extracted layout of the servo,
+which is not drawn.

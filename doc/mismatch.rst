@@ -201,16 +201,69 @@ but cost the output loop its margin at ff, 1.62 V and 105 C (the design
 failure notes). With the line ends at their servo's share of 0.015 the
 same budget predicts 0.0525 + 2.6 x 0.076 = 0.25 pitch.
 
-5 Outcome
+5 Line-end offset servo
+=======================
+
+Attempt 5 adds the line-end offset servo to attempt 4. The servo compares
+the two line ends through 1 Mohm filters with a pair of 2000 um^2 devices
+and corrects end A, so the line ends' share is set by what the servo
+leaves between them: the offset_servo bench gives V_A - V_B directly, with
+the servo in place, from 30 samples at typical. The sensitivities are
+those of section 4. The keep-alive current of the pixel chains is 50 nA, as
+in attempts 1 to 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Offset sigma
+     - Reading sigma (pitch)
+     - Share (pitch)
+   * - line-end difference, servo in place
+     - 0.127 mV (offset_servo; 0.117 mV slow_cold, 0.144 mV fast_hot)
+     - 0.017
+     - 0.015
+   * - divider loop
+     - 0.630 mV (offset_divider)
+     - 0.066
+     - 0.057
+   * - op amps 1 to 3
+     - 0.504 mV each (offset_opamp)
+     - 0.025
+     - 0.020
+   * - pixel chains
+     - 
+     - about 0.02
+     - 0.020
+   * - line segments
+     - 
+     - 0.011
+     - 0.011
+   * - root sum of squares
+     - 
+     - 0.076
+     - 0.066
+   * - predicted figure (0.049 + 2.6 x RSS)
+     - 
+     - 0.247
+     - 0.22
+   * - measured figure (30 samples, core extracted, the rest schematic)
+     - 
+     - 0.173
+     - 0.25 (limit)
+
+The divider and the op amps stay above their shares, and the line ends
+land near theirs. The measured figure lies below the prediction, the first
+attempt where the two part by more than 0.004 pitch; the 30-sample sigmas
+of the divider and op amps carry about 13% of sampling spread each.
+During design the same circuit with 200 nA and 400 nA of keep-alive read
+0.212 and 0.196 pitch.
+
+6 Outcome
 =========
 
-The row needs a random sigma of about (0.25 - 0.07)/2.6 = 0.069 pitch. The
-line end and the divider alone then need sigma(V_A - V_B) near 0.3 mV and a
-divider loop near 0.4 mV, which means end pairs about four times and
-divider devices about three times the area of attempt 2. The end pair's
-gate loads the line end, whose pole already sets loop_end's margin at
-192 um^2, and the divider's area sets the input-node time constant that
-just meets settling at 200 um^2. Three attempts are on file, so the row
-stays pending with its figure of 0.386 pitch in the product (sign-off run
-on a clean clone, op amps at twice the current) and its best figure of
-0.336 pitch from attempt 3.
+The mismatch row is met by attempt 5, which is the product: 0.173 pitch
+(mean + 3 sigma of 30 samples at typical, width 0.50, sign-off run named in
+the datasheet). Attempts 1 to 3 added area at the line ends and the divider
+only and reached 0.336 pitch at best; the servo takes the line ends from
+0.098 to 0.017 pitch without loading the line ends' own loop.

@@ -37,60 +37,40 @@ branch.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/spot.toml` on a clean
-clone on 2026-12-23, run by .ci/run with an empty HOME. The core (subtractor, rectifiers and line) is simulated from its
-extracted layout, with capacitance, in every row; the other blocks are
-simulated from their schematics with junction areas and estimated wire
-loads. The model rows compare the Verilog-A model with those transistors.
-A dash marks a corner that the row does not name. The datasheet,
-doc/datasheet.rst, gives the same figures with their conditions.
+The figures below come from `signoff run signoff/spot.toml` on 2026-12-23
+on this circuit: the core (subtractor, rectifiers and line) simulated from
+its extracted layout, the other blocks from their schematics with junction
+areas and estimated wire loads. Each figure is the worst over the corners
+the row names. doc/datasheet.rst gives them with their conditions.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| peak_error_030 (pitch) | ≤ 0.15 | 0.102 | 0.097 | 0.137 | met |
-| peak_error_050 (pitch) | ≤ 0.15 | 0.048 | 0.057 | 0.087 | met |
-| peak_error_100 (pitch) | ≤ 0.15 | 0.007 | 0.031 | 0.050 | met |
-| peak_error_200 (pitch) | ≤ 0.15 | 0.187 | 0.161 | 0.235 | pending, out of reach (algorithm alone 0.192) |
-| peak_centre_200, x = 2.00 to 13.00 (pitch) | ≤ 0.15 | 0.051 | 0.053 | 0.100 | met |
-| shift (pitch) | ≤ 0.05 | 0.046 | - | - | met |
-| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.386 | - | - | pending, three attempts |
-| settling (us) | ≤ 5 | - | 4.97 | - | met |
-| supply_current (uA) | ≤ 400 | 205.0 | - | - | met |
-| function_typical (pitch) | ≤ 0.15 | 0.005 | - | - | met |
-| function (pitch) | ≤ 0.15 | 0.005 | 0.026 | 0.045 | met |
-| mean_gain, core alone | 0.97 to 1.03 | 1.001 | 1.003 | 0.997 | met |
-| stability_conveyor (deg) | ≥ 45 | 75.5 | 82.5 | 69.3 | met |
-| stability_end (deg) | ≥ 45 | 75.5 | 81.3 | 56.7 | met |
-| line-end amplifier gain, least (dB) | ≥ 66 by design | 86.3 | 82.2 | 85.7 | met |
-| stability_divider (deg) | ≥ 45 | 72.2 | 73.1 | 72.7 | met |
-| stability_reference (deg) | ≥ 45 | 57.7 | 54.3 | 61.0 | met |
-| stability_output (deg) | ≥ 45 | 68.1 | 74.2 | 61.9 | met |
-| startup (us) | ≤ 20 | 13.5 | 13.7 | 13.0 | met |
-| model_agreement (pitch) | ≤ 0.03 | 0.0073 | 0.0080 | 0.0234 | met |
-| model_stretch (pitch, stretch) | ≤ 0.05 | 0.032 | 0.060 | 0.032 | printed, missed at slow_cold |
-| model_mean_gain, fitted (own) | 0.97 to 1.03 | 0.999 | - | - | met |
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| peak_error_030 (pitch) | ≤ 0.15 | 0.134 | met |
+| peak_error_050 (pitch) | ≤ 0.15 | 0.084 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.059 | met |
+| peak_error_200 (pitch) | ≤ 0.15 | 0.229 | pending, out of reach (algorithm alone 0.192); tool: signoff reads the locked out_of_reach entries as file paths |
+| peak_centre_200, own (pitch) | ≤ 0.15 | 0.095 | met |
+| shift (pitch) | ≤ 0.05 | 0.039 | met |
+| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.173 | met |
+| settling (us) | ≤ 5 | 4.97 | met |
+| settling_edge, own (us) | ≤ 5 | 5.63 | pending, three attempts |
+| servo_excursion, own (pitch) | ≤ 0.01 | 0.0080 | met |
+| supply_current (uA) | ≤ 400 | 248.0 | met |
+| function_typical / function (pitch) | ≤ 0.15 | 0.027 / 0.052 | met |
+| mean_gain, core alone | 0.97 to 1.03 | 1.003 | met |
+| stability conveyor / end / divider (deg) | ≥ 45 | 69.3 / 67.3 / 73.8 | met |
+| stability reference / output (deg) | ≥ 45 | 51.0 / 57.2 | met |
+| stability_servo, own (deg) | ≥ 45 | 83.4 | met |
+| startup (us) | ≤ 20 | 17.2 | met |
+| model_agreement (pitch) | ≤ 0.03 | 0.039 (fast_hot; 0.018 typical) | pending, three attempts |
+| model_stretch (pitch, stretch) | ≤ 0.05 | 0.095 | printed |
+| model_mean_gain, own | 0.97 to 1.03 | 1.002 | met |
 
-signoff/core.toml signs the drawn core off on its own: DRC and LVS pass,
-and the mean gain on the extracted core is the one in the table.
-The mean_gain and peak_centre_200 rows are the project's own. They catch a
-dead or halved mean path, which the specification's rows at widths 0.30 to
-1.00 would pass. model_mean_gain holds the model's fitted mean path gain.
-The planted circuit faults are the difference outputs of conveyors 1 and 2
-swapped in the front wiring, which fails function_typical, and one unit of
-the conveyor's mean-bus copy left out, which moves the fitted mean path
-gain to 0.499 and fails model_mean_gain. The planted layout fault (the mean
-bus cut one column short) fails LVS.
-Every open item, with its reason, is in signoff/pending. The mismatch
-budget is in doc/mismatch.rst, and the runs at the crossings of the
-specification's ranges, all met, in doc/crossings.rst.
-
-The curves in doc/ are made by `make plots` from the peak, shift and
-settling benches, with the core extracted and the other blocks as
-schematics. The one below gives the reading error against spot position at
-the four widths, typical, with the spread over the three corners.
-doc/mismatch.png, doc/shift.png and doc/settling.png show the largest
-error of each mismatch sample at width 0.50, the shift with light level and
-the settling after each step.
+Every open item, with its reason, is in signoff/pending. The curves in
+doc/, doc/crossings.rst and doc/records.rst were made on the circuit
+before the offset servo, the 300 um^2 divider and k = 4/3 and were not
+rerun on it; start-up and the servo's loop were run at the six crossings
+(datasheet, section 4).
 
 ![reading error at the four widths](doc/peak_error.png)
 
