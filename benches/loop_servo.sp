@@ -9,10 +9,9 @@
 
 * The loop is broken at the servo's output pair, whose gates follow the
 * integrator and the input stage's diode node. Both probes take half of a
-* differential run. The gates are small against the 4 pF integrator and
-* the diode's 6 Mohm, so a voltage run alone gives the loop gain. A break
-* at end A's reference would not do: V_END takes the servo's current
-* through its own resistance, and end B follows it.
+* differential run. The gates are small against the 17.5 pF integrator
+* and the diode node's balance capacitor, so a voltage run alone gives the
+* loop gain.
 
 * ---------------------------------------------------------------------------
 * Supplies and bias pin
