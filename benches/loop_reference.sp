@@ -7,12 +7,16 @@
 .param vdd=1.8
 .param total=1u share=0.5
 .param opened=1e-3 held=1e12 guess=0.52
+.param near=1e12 far=1e-3
 
-* The loop is broken between op amp 1's output and the divider's tail gate,
-* with the integrating capacitor of spot_scale left on the op amp side. A
-* voltage run and a current run at the same break are combined by
-* Middlebrook's formula, so the loading of the gate side is accounted for at
-* every frequency.
+* The loop is broken at op amp 1's output. In the first pass the divider's
+* tail gate and the integrating capacitor of spot_scale are both on the far
+* side, so the break opens every path from that output, including the local
+* loop back to sum through the capacitor. The second pass leaves the
+* capacitor on the op amp side and reads the outer loop alone. A voltage
+* run and a current run at the same break are combined by Middlebrook's
+* formula, so the loading of the far side is accounted for at every
+* frequency. pm_deg is the least of both passes.
 
 * ---------------------------------------------------------------------------
 * Supplies and pins
@@ -41,7 +45,7 @@ xdiv    in_a     in_b     fb       fb2      tail     vbp      vdd      vss      
 xamp1   mid      sum      drive    vbn      vdd      vss      spot_opamp
 xamp2   mid      fb       vout     vbn      vdd      vss      spot_opamp
 xamp3   mid      fb2      out2     vbn      vdd      vss      spot_opamp
-xscale  vref     mid      fb       vout     fb2      out2     sum      drive    vss      spot_scale
+xscale  vref     mid      fb       vout     fb2      out2     sum      ci       vss      spot_scale
 
 cload   vout     vss      2p
 
@@ -49,6 +53,8 @@ cload   vout     vss      2p
 vbreak  drive    broken   dc 0 ac 0
 ibreak  0        broken   dc 0 ac 0
 ropen   broken   tail     {opened}
+rnear   drive    ci       {near}
+rfar    tail     ci       {far}
 
 * tail replica, about 2.5 uA into the tail device's size
 * Before each point the loop is opened and the tail gate held on this
@@ -98,83 +104,96 @@ let largest = 25.9e-6/k
 let steps = 6
 
 let worst = 1000
+let worst_whole = 1000
+let worst_outer = 1000
 let count = 0
 let points = 0
 let runs = 0
-foreach level 0.5 0.1
-  let step = 0
-  while step le steps
-    let input = least*(largest/least)^(step/steps)
-    let step = step + 1
-    let points = points + 1
-    alterparam share = $level
-    alterparam total = $&input
+foreach place 1 0
+  if $place = 1
+    alterparam near = 1e12
+    alterparam far = 1e-3
+  else
+    alterparam near = 1e-3
+    alterparam far = 1e12
+  end
 
-    * tail held on the replica, loop open
-    alterparam opened = 1e12
-    alterparam held = 1e-3
-    reset
-    setplot const
-    op
-    strcmp held_ran "$curplot" "const"
-    set held_plot = "$curplot"
-    if $held_ran ne 0
-      let start = v(tail)
-    else
-      let start = 0.52
-    end
+  foreach level 0.5 0.1
+    let step = 0
+    while step le steps
+      let input = least*(largest/least)^(step/steps)
+      let step = step + 1
+      let points = points + 1
+      alterparam share = $level
+      alterparam total = $&input
 
-    * loop closed from there
-    alterparam guess = $&start
-    alterparam opened = 1e-3
-    alterparam held = 1e12
-    reset
-    setplot const
-    op
-
-    * Every op amp must hold its inverting input within 10 mV of mid, or
-    * the point is not counted. A failed op leaves const or the held
-    * solution as the current plot.
-    let settled = 0
-    strcmp ran "$curplot" "const"
-    strcmp again "$curplot" "$held_plot"
-    if $ran ne 0 & $again ne 0
-      let error1 = abs(v(sum) - v(mid))
-      let error2 = abs(v(fb) - v(mid))
-      let error3 = abs(v(fb2) - v(mid))
-      if error1 lt 0.01 & error2 lt 0.01 & error3 lt 0.01
-        let settled = 1
-      end
-    end
-
-    if settled = 1
-
-      * voltage run, then current run at the same break
-      alter vbreak acmag = 1
-      alter ibreak acmag = 0
-      ac dec 20 0.1 1e9
-      let tv = -(1 + v(broken))/v(broken)
-      set voltage_plot = "$curplot"
-      alter vbreak acmag = 0
-      alter ibreak acmag = 1
-      ac dec 20 0.1 1e9
-      alter ibreak acmag = 0
-      let tv = {$voltage_plot}.tv
-      let ti = -i(vbreak)/(i(vbreak) + 1)
-      let loopgain = (tv*ti - 1)/(tv + ti + 2)
-      let gain_db = db(loopgain)
-      let phase_deg = 180/pi*cph(loopgain)
-
-      let sum_a = input
-      let share_b = $level
-      if runs = 0
-        set kept = $curplot
+      * tail held on the replica, loop open
+      alterparam opened = 1e12
+      alterparam held = 1e-3
+      reset
+      setplot const
+      op
+      strcmp held_ran "$curplot" "const"
+      set held_plot = "$curplot"
+      if $held_ran ne 0
+        let start = v(tail)
       else
-        set kept = ( $kept $curplot )
+        let start = 0.52
       end
-      let runs = runs + 1
-    else
-      echo "sum $&input A, share $level: operating point not found"
+
+      * loop closed from there
+      alterparam guess = $&start
+      alterparam opened = 1e-3
+      alterparam held = 1e12
+      reset
+      setplot const
+      op
+
+      * Every op amp must hold its inverting input within 10 mV of mid, or
+      * the point is not counted. A failed op leaves const or the held
+      * solution as the current plot.
+      let settled = 0
+      strcmp ran "$curplot" "const"
+      strcmp again "$curplot" "$held_plot"
+      if $ran ne 0 & $again ne 0
+        let error1 = abs(v(sum) - v(mid))
+        let error2 = abs(v(fb) - v(mid))
+        let error3 = abs(v(fb2) - v(mid))
+        if error1 lt 0.01 & error2 lt 0.01 & error3 lt 0.01
+          let settled = 1
+        end
+      end
+
+      if settled = 1
+
+        * voltage run, then current run at the same break
+        alter vbreak acmag = 1
+        alter ibreak acmag = 0
+        ac dec 20 0.1 1e9
+        let tv = -(1 + v(broken))/v(broken)
+        set voltage_plot = "$curplot"
+        alter vbreak acmag = 0
+        alter ibreak acmag = 1
+        ac dec 20 0.1 1e9
+        alter ibreak acmag = 0
+        let tv = {$voltage_plot}.tv
+        let ti = -i(vbreak)/(i(vbreak) + 1)
+        let loopgain = (tv*ti - 1)/(tv + ti + 2)
+        let gain_db = db(loopgain)
+        let phase_deg = 180/pi*cph(loopgain)
+
+        let sum_a = input
+        let share_b = $level
+        let whole = $place
+        if runs = 0
+          set kept = $curplot
+        else
+          set kept = ( $kept $curplot )
+        end
+        let runs = runs + 1
+      else
+        echo "sum $&input A, share $level, whole loop $place: operating point not found"
+      end
     end
   end
 end
@@ -186,18 +205,27 @@ if runs gt 0
     setplot $plot
     source benches/phase_margin.ctl
     if nfall gt 0
-      echo "sum $&sum_a A, share $&share_b: $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
+      echo "sum $&sum_a A, share $&share_b, whole loop $&whole: $&nfall crossing(s), last near $&fc Hz, margin $&margin deg"
       let count = count + 1
       if margin lt worst
         let worst = margin
       end
+      if whole = 1 & margin lt worst_whole
+        let worst_whole = margin
+      end
+      if whole = 0 & margin lt worst_outer
+        let worst_outer = margin
+      end
     else
-      echo "sum $&sum_a A, share $&share_b: no 0 dB crossing"
+      echo "sum $&sum_a A, share $&share_b, whole loop $&whole: no 0 dB crossing"
     end
   end
 end
 
+* whole loop and outer loop alone, then the least of both
 if count = points
+  echo "pm_whole_deg = $&worst_whole"
+  echo "pm_outer_deg = $&worst_outer"
   echo "pm_deg = $&worst"
 else
   echo "loop_reference: margin found at $&count of $&points points, no figure"
