@@ -1,4 +1,4 @@
-* offset_opamp.sp  input offset of one spot_opamp as a 0.5 V follower
+* offset_opamp.sp  input offset of spot_opamp as a 0.5 V follower
 .include ../circuits/bias.spice
 .include ../circuits/opamp.spice
 
@@ -29,9 +29,14 @@ vinp    inp      vss      0.5
 xamp    inp      out      out      vbn      vdd      vss      spot_opamp
 cload   out      vss      2p
 
+* op amp 1, with its own output stage and compensation
+xamp1   inp      out1     out1     vbn      vdd      vss      spot_opamp cc=36 rz=40 wd=64 ld=2
+cload1  out1     vss      2p
+
 * wire loads
 cw_vbn  vbn      vss      60f
 cw_out  out      vss      30f
+cw_out1 out1     vss      30f
 
 * ---------------------------------------------------------------------------
 * Operating point
@@ -45,9 +50,12 @@ op
 strcmp ran "$curplot" "const"
 if $ran ne 0
   let error = abs(v(out) - v(inp))
-  if error lt 0.02
+  let error1 = abs(v(out1) - v(inp))
+  if error lt 0.02 & error1 lt 0.02
     let offset = 1000*(v(out) - v(inp))
+    let offset1 = 1000*(v(out1) - v(inp))
     echo "offset_mv = $&offset"
+    echo "offset1_mv = $&offset1"
   else
     echo "offset_opamp: the follower is not regulating, no figure"
   end

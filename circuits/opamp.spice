@@ -2,7 +2,10 @@
 * opamp.spice  two-stage Miller amplifier
 * ---------------------------------------------------------------------------
 
-.subckt spot_opamp inp inn out vbn vdd vss
+.subckt spot_opamp inp inn out vbn vdd vss cc=28 rz=30 wd=128 ld=4
+
+* Miller capacitor side, nulling resistor length and driver size; the
+* defaults are those of op amps 2 and 3
 
 * ---------------------------------------------------------------------------
 * Local PMOS bias
@@ -56,16 +59,21 @@ xld2    d2     d1     vss    vss  sky130_fd_pr__nfet_01v8  w=32  l=4   ad=9.28  
 
 * 16 uA; W/L four times the load's, so no systematic offset. The driver is
 * wide so that it stays near weak inversion with the output 10 mV above vss,
-* where a narrow one lost all loop gain at 25 nA of I_p.
-xdrv    out    d2     vss    vss  sky130_fd_pr__nfet_01v8  w=128 l=4   ad=37.12 as=37.12 pd=256.58  ps=256.58
+* where a narrow one lost all loop gain at 25 nA of I_p. Op amp 1's output
+* sits near the divider's tail gate, so it can take a driver of 64/2.
+xdrv    out    d2     vss    vss  sky130_fd_pr__nfet_01v8  w={wd} l={ld} ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58}
 xsrc    out    pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=32  l=4   ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * Miller capacitor with nulling resistor
 * The weak-inversion pair has about 1.4 times the transconductance of the
 * former low-threshold pair, and the larger load and driver gates lower the
 * second poles. 0.97 pF and 20 um left 34 deg on fast_hot into 2 pF.
-xcc     cz     out                sky130_fd_pr__cap_mim_m3_1  w=28  l=28
-xrz     d2     cz     vss         sky130_fd_pr__res_high_po   w=1   l=30
+* Above 1 MHz op amp 1 follows its 20 pF integrator, with feedback near 0.8
+* and its own 1024 um^2 input gate as load, and crosses over near 4.5 MHz.
+* Its 64/2 driver puts a quarter of the gate on d2, which lifts the second
+* pole clear of that, and it takes 36 x 36 um and 40 um here.
+xcc     cz     out                sky130_fd_pr__cap_mim_m3_1  w={cc} l={cc}
+xrz     d2     cz     vss         sky130_fd_pr__res_high_po   w=1   l={rz}
 
 * Lead capacitor from the output to the inverting input, about 0.35 pF.
 * It offsets the pair's gate capacitance on fb and fb2. At 0.25 pF the

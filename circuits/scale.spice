@@ -70,7 +70,9 @@ xcf2  out2  fb2  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Op amp 1 integrates on this capacitor through R/2 + R/2, so the loop
 * crosses over near gm/(2*Ci) of the divider tail, about 0.2 MHz. Without
 * the series R/2 it crossed near 0.4 MHz, where the lead capacitors' pole
-* (R*Cf, 0.8 MHz) left 38 deg of margin.
+* (R*Cf, 0.8 MHz) left 38 deg of margin. Above about 1 MHz the capacitor
+* is a short and closes a loop of op amp 1 alone through its input gate,
+* which crosses over near 4.5 MHz and rests on op amp 1's own compensation.
 xci  tail  sum  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * mid bypass, 10 pF

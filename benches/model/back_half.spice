@@ -27,7 +27,7 @@ rref    vrefsrc  vref     1k
 * ---------------------------------------------------------------------------
 
 xdiv    in_a     in_b     fb       fb2      tail     vbp      vdd      vss      spot_divider
-xamp1   mid      sum      tail     vbn      vdd      vss      spot_opamp
+xamp1   mid      sum      tail     vbn      vdd      vss      spot_opamp cc=36 rz=40 wd=64 ld=2
 xamp2   mid      fb       vout     vbn      vdd      vss      spot_opamp
 xamp3   mid      fb2      out2     vbn      vdd      vss      spot_opamp
 xscale  vref     mid      fb       vout     fb2      out2     sum      tail     vss      spot_scale
