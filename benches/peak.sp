@@ -12,6 +12,12 @@ vlvl  level 0 1.0
 .control
 set num_threads=1
 save v(vout) v(vref)
+
+* Where Newton, gmin and source stepping all fail, the default 10 us of
+* pseudo-transient leaves the offset servo (time constant up to 131 us)
+* short of its state, and the first positions then read up to 0.01 pitch
+* off. The fallback runs for 600 us instead.
+optran 1 1 1 100n 600u 0
 let points = 49
 let dwell = 16e-6
 let stop = points*dwell

@@ -111,13 +111,17 @@ Six further crossings of the ranges (ff and ss at 1.62 V and 105 C, ff at
 `make crossings` into doc/crossings.rst. The table there was made on the
 circuit before the offset servo, the 300 um^2 divider and k = 4/3, and
 `make crossings` was not rerun on this circuit. On this circuit only
-start-up and the servo's loop were run at the six crossings (`signoff sim
-signoff/crossings/spot.toml startup loop_servo`, schematic with the core
-extracted): start-up took 13.4 to 18.5 us and the servo kept 80.6 to
-86.6 deg, with time constants of 48.7 us (ff, 1.98 V, -40 C) to 131 us
-(ss, 1.62 V, 105 C). loop_reference and loop_output were run at the
-crossings after the op amp change, with least margins of 48.3 and
-56.1 deg.
+start-up and the loops of the servo, the unit current and the outputs
+were run at the six crossings (`signoff sim signoff/crossings/spot.toml`
+with startup, loop_servo, loop_reference and loop_output, schematic with
+the core extracted). Start-up took 13.7 to 18.4 us. The servo kept 80.6
+to 86.6 deg, with time constants of 48.7 us (ff, 1.98 V, -40 C) to
+131 us (ss, 1.62 V, 105 C); that run was made before op amp 1 took its
+own output stage, which the servo's loop does not contain. The
+unit-current loop kept 51.0 deg or more broken with op amp 1's
+integrator beyond the break and 47.1 deg or more for the outer loop
+alone (ss, 1.62 V, -40 C, passives low), and the output amplifiers kept
+55.8 deg (ff, 1.62 V, 105 C).
 
 The line's headroom is least on slow_cold at 10 uA, where no row reaches.
 With a 10 uA spot of width 2.00 the taps reach 1.08 to 1.49 V, and the
@@ -134,7 +138,7 @@ run outside CI.
 
 The figures below come from `signoff run signoff/spot.toml` of 2026-12-23
 on the circuit of this datasheet (offset servo, divider of 300 um^2,
-k = 4/3). The core is simulated from its extracted layout, capacitance
+k = 4/3, op amp 1 with its own output stage). The core is simulated from its extracted layout, capacitance
 only, and the other blocks from their schematics with junction areas and
 estimated wire loads. Each figure is the worst over the corners the row
 names (typical, slow_cold and fast_hot unless stated). The reading error is
@@ -150,15 +154,15 @@ taken over x = 1.50 to 13.50 with no trim.
      - Status
    * - Reading error, width 0.30, 1 uA (pitch)
      - ≤ 0.15
-     - 0.134
+     - 0.135
      - met
    * - Reading error, width 0.50, 1 uA (pitch)
      - ≤ 0.15
-     - 0.084
+     - 0.085
      - met
    * - Reading error, width 1.00, 1 uA (pitch)
      - ≤ 0.15
-     - 0.059
+     - 0.060
      - met
    * - Reading error, width 2.00, 1 uA (pitch)
      - ≤ 0.15
@@ -174,11 +178,11 @@ taken over x = 1.50 to 13.50 with no trim.
      - met
    * - Mismatch, mean + 3 sigma of 30 samples, width 0.50, typical (pitch)
      - ≤ 0.25
-     - 0.173
+     - 0.178
      - met
    * - Settling to 0.04 pitch, six 4-pitch steps, 0.5 uA, slow_cold (us)
      - ≤ 5
-     - 4.97
+     - 4.99
      - met
    * - Settling, steps ending at x = 1.00 and 14.00, slow_cold (us)
      - ≤ 5 (own row)
@@ -194,7 +198,7 @@ taken over x = 1.50 to 13.50 with no trim.
      - met
    * - Reading error in a transient, 1 uA, five positions (pitch)
      - ≤ 0.15
-     - 0.052
+     - 0.056
      - met
    * - Mean-subtraction gain of the core (extracted)
      - 0.97 to 1.03 (own row)
@@ -202,14 +206,20 @@ taken over x = 1.50 to 13.50 with no trim.
      - met
    * - Start-up from a 10 us supply ramp (us)
      - ≤ 20
-     - 17.2
+     - 17.7
      - met
 
 Every feedback loop is held to 45 degrees of phase margin over the current
 range it carries, taken from k. The least margins of the same run are:
 pixel conveyor 69.3 deg, line end 67.3 deg, divider input 73.8 deg,
-unit-current loop 51.0 deg, output amplifiers 57.2 deg and the offset
-servo 83.4 deg (time constant 75 to 82 us at the three corners).
+unit-current loop 50.0 deg, output amplifiers 56.7 deg and the offset
+servo 83.4 deg (time constant 75 to 82 us at the three corners). The
+unit-current loop is broken at op amp 1's output twice, once with the
+20 pF integrator and the divider's tail gate beyond the break, which
+takes in op amp 1's local loop through the integrator (52.7 deg, crossing
+near 4.5 MHz), and once with the integrator on the op amp side, which
+leaves the outer loop alone (50.0 deg, near 0.2 MHz). The figure is the
+lesser of the two.
 
 With the worst of the 30 mismatch samples the offset servo settles over
 several of its time constants after power-up. The power-up run of that
@@ -255,7 +265,7 @@ offset bench and its measured sensitivity, is kept in the mismatch notes
 offset servo (0.017 pitch), the divider loop 0.630 mV (0.066 pitch) and
 each op amp 0.504 mV (0.025 pitch for the three). The root sum of squares
 of about 0.076 pitch predicts 0.247 for the mismatch row; the sign-off run
-measures 0.173.
+measures 0.178.
 
 8 Behavioural model
 ===================
@@ -487,7 +497,7 @@ open items below are listed in signoff/pending with their reasons.
    * - Edge settling
      - 5.63 us against 5 us (own row); three attempts recorded.
    * - Model stretch
-     - 0.095 pitch at slow_cold against the stretch goal of 0.05, which
+     - 0.096 pitch at slow_cold against the stretch goal of 0.05, which
        gates nothing.
 
 Three faults are planted by patches applied to a copy, and each is caught:

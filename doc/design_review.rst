@@ -565,3 +565,26 @@ sound. Its findings are below.
 The review did not reach the output tail's headroom on slow_cold by hand,
 a slow supply ramp or a supply step, or an extracted layout of the servo,
 which is not drawn.
+
+9 Later findings
+================
+
+The unit-current loop of the landed circuit, broken at op amp 1's output,
+gave the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - Integrator beyond the break: op amp 1's local loop kept 3.5 to
+       19 deg, ringing near 5 MHz.
+     - blocks stability_reference
+     - Op amp 1's own driver (64/2), Miller capacitor (36 x 36 um) and
+       nulling resistor (1 x 40 um).
+     - stability_reference

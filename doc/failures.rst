@@ -589,3 +589,40 @@ stated.
        band at x = 1.00 needs about 3.6 of them.
      - Open, listed in signoff/pending with its best figure.
 
+   * - unit-current loop at op amp 1's output
+     - loop_reference broke the loop between op amp 1's output and the
+       divider's tail gate with the 20 pF integrator on the op amp side,
+       so the local loop through it stayed closed inside the figure
+       (51.0 deg). Broken with the integrator on the far side, the loop
+       read 12.1, 19.3 and 4.0 deg at typical, slow_cold and fast_hot and
+       3.5 deg at ff, 1.62 V, 105 C, crossing near 5 MHz. There the
+       integrator is a short, and op amp 1 follows it with feedback near
+       0.8 into its own 1024 um^2 input gate, while its 128/4 driver and
+       28 x 28 um Miller capacitor were set for op amps 2 and 3. A 10 nA,
+       100 ns pulse into sum left the tail ringing for microseconds on
+       fast_hot. A 48 x 48 um Miller capacitor alone gave 58 deg there but
+       slowed op amp 1, so the outer loop fell to 43.5 deg at ss, 1.62 V,
+       -40 C with passives low and settling on slow_cold read 5.01 us. A
+       10 to 40 kohm resistor in series with the integrator raised the
+       outer loop to 70 to 85 deg but put a pole into the local feedback
+       and lowered its margin further.
+     - loop_reference reads both breaks and gives the lesser. Op amp 1
+       takes its own output stage and compensation as instance
+       parameters: a 64/2 driver (the same W/L, a quarter of the gate on
+       d2), 36 x 36 um and 40 um of nulling resistor. The whole loop then
+       reads 52.7 deg or more at the three corners and 51.0 deg or more
+       at the crossings, the outer loop 50.0 and 47.1 deg, and the pulse
+       dies within 200 ns. Settling on slow_cold reads 4.99 us, start-up
+       17.7 us.
+   * - peak bench, fallback operating point
+     - With op amp 1's own output stage, the transient's operating point
+       of the peak bench at slow_cold, width 1.00, failed Newton, gmin and
+       source stepping and came from ngspice's pseudo-transient of 10 us.
+       The offset servo was then short of its state, and x = 1.50 to 4.00
+       read up to 0.009 pitch low, which set the width-1.00 figure at
+       0.060 pitch. The same deck with the commands after its transient
+       cut away converged by gmin stepping, so the failure follows the
+       deck's text rather than the circuit.
+     - The peak bench runs the pseudo-transient for 600 us, and the same
+       case reads within 0.0014 pitch of the former circuit over
+       x = 1.50 to 4.50 (0.0555 pitch worst).

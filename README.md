@@ -45,32 +45,32 @@ the row names. doc/datasheet.rst gives them with their conditions.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| peak_error_030 (pitch) | ≤ 0.15 | 0.134 | met |
-| peak_error_050 (pitch) | ≤ 0.15 | 0.084 | met |
-| peak_error_100 (pitch) | ≤ 0.15 | 0.059 | met |
+| peak_error_030 (pitch) | ≤ 0.15 | 0.135 | met |
+| peak_error_050 (pitch) | ≤ 0.15 | 0.085 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.060 | met |
 | peak_error_200 (pitch) | ≤ 0.15 | 0.229 | pending, out of reach (algorithm alone 0.192); tool: signoff reads the locked out_of_reach entries as file paths |
 | peak_centre_200, own (pitch) | ≤ 0.15 | 0.095 | met |
 | shift (pitch) | ≤ 0.05 | 0.039 | met |
-| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.173 | met |
-| settling (us) | ≤ 5 | 4.97 | met |
+| mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.178 | met |
+| settling (us) | ≤ 5 | 4.99 | met |
 | settling_edge, own (us) | ≤ 5 | 5.63 | pending, three attempts |
 | servo_excursion, own (pitch) | ≤ 0.01 | 0.0080 | met |
 | supply_current (uA) | ≤ 400 | 248.0 | met |
-| function_typical / function (pitch) | ≤ 0.15 | 0.027 / 0.052 | met |
+| function_typical / function (pitch) | ≤ 0.15 | 0.031 / 0.056 | met |
 | mean_gain, core alone | 0.97 to 1.03 | 1.003 | met |
 | stability conveyor / end / divider (deg) | ≥ 45 | 69.3 / 67.3 / 73.8 | met |
-| stability reference / output (deg) | ≥ 45 | 51.0 / 57.2 | met |
+| stability reference / output (deg) | ≥ 45 | 50.0 / 56.7 | met |
 | stability_servo, own (deg) | ≥ 45 | 83.4 | met |
-| startup (us) | ≤ 20 | 17.2 | met |
+| startup (us) | ≤ 20 | 17.7 | met |
 | model_agreement (pitch) | ≤ 0.03 | 0.039 (fast_hot; 0.018 typical) | pending, three attempts |
-| model_stretch (pitch, stretch) | ≤ 0.05 | 0.095 | printed |
+| model_stretch (pitch, stretch) | ≤ 0.05 | 0.096 | printed |
 | model_mean_gain, own | 0.97 to 1.03 | 1.002 | met |
 
 Every open item, with its reason, is in signoff/pending. The curves in
 doc/, doc/crossings.rst and doc/records.rst were made on the circuit
 before the offset servo, the 300 um^2 divider and k = 4/3 and were not
-rerun on it; start-up and the servo's loop were run at the six crossings
-(datasheet, section 4).
+rerun on it; start-up and the loops of the servo, the unit current and
+the outputs were run at the six crossings (datasheet, section 4).
 
 ![reading error at the four widths](doc/peak_error.png)
 
@@ -90,7 +90,7 @@ extraction in every sign-off run; spot_front holds wiring only.
 | spot_end | Low-threshold PMOS common-gate device holding a line end at V_END, two-stage amplifier of 77 dB or more with a 24/4 NMOS pair and low-threshold loads over 150 kohm, its first-stage output brought out as a port for the offset servo |
 | spot_servo | Line-end offset servo: 1 Mohm filters from both line ends into a 100/20 NMOS pair (2000 um^2 a device) with low-threshold cascodes, a 17.5 pF integrator of about 80 us, and an output pair whose 83 nA tail bounds the correction current into end A's first stage; a self-timed hold (window detectors on both ends, a slow hold node, precharge buffer and switches) keeps it at zero correction until about 10 us after both ends regulate |
 | spot_divider | nfet_01v8 translinear divider, each loop device two 600/0.25 units (300 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 10 kohm at 18 uA plus the input sum |
-| spot_opamp | Two-stage Miller amplifier with a pfet_01v8 input pair of four 512/0.5 units a side (1024 um^2), 32/4 loads and 0.35 pF from output to inverting input, three instances |
+| spot_opamp | Two-stage Miller amplifier with a pfet_01v8 input pair of four 512/0.5 units a side (1024 um^2), 32/4 loads and 0.35 pF from output to inverting input, three instances; op amp 1, which follows its integrator above 1 MHz, takes a 64/2 driver and a 36 x 36 um Miller capacitor in place of 128/4 and 28 x 28 um |
 | spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor, 10 pF on mid |
 | spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from an nfet diode and 225 kohm at 2 uA |
 
