@@ -116,12 +116,10 @@ were run at the six crossings (`signoff sim signoff/crossings/spot.toml`
 with startup, loop_servo, loop_reference and loop_output, schematic with
 the core extracted). Start-up took 13.7 to 18.4 us. The servo kept 80.6
 to 86.6 deg, with time constants of 48.7 us (ff, 1.98 V, -40 C) to
-131 us (ss, 1.62 V, 105 C); that run was made before op amp 1 took its
-own output stage, which the servo's loop does not contain. The
-unit-current loop kept 51.0 deg or more broken with op amp 1's
-integrator beyond the break and 47.1 deg or more for the outer loop
-alone (ss, 1.62 V, -40 C, passives low), and the output amplifiers kept
-55.8 deg (ff, 1.62 V, 105 C).
+131 us (ss, 1.62 V, 105 C). The unit-current loop kept 51.0 deg or more
+broken with op amp 1's integrator beyond the break and 47.1 deg or more
+for the outer loop alone (ss, 1.62 V, -40 C, passives low), and the
+output amplifiers kept 55.8 deg (ff, 1.62 V, 105 C).
 
 The line's headroom is least on slow_cold at 10 uA, where no row reaches.
 With a 10 uA spot of width 2.00 the taps reach 1.08 to 1.49 V, and the

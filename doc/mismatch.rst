@@ -262,8 +262,14 @@ During design the same circuit with 200 nA and 400 nA of keep-alive read
 6 Outcome
 =========
 
-The mismatch row is met by attempt 5, which is the product: 0.173 pitch
-(mean + 3 sigma of 30 samples at typical, width 0.50, sign-off run named in
-the datasheet). Attempts 1 to 3 added area at the line ends and the divider
+The mismatch row is met by attempt 5: 0.173 pitch (mean + 3 sigma of 30
+samples at typical, width 0.50). The product is attempt 5 with op amp 1's
+own output stage and compensation (a 64/2 driver and a 36 x 36 um Miller
+capacitor), which reads 0.178 pitch in the sign-off run named in the
+datasheet. Op amp 1 keeps the pair and loads of op amps 2 and 3, which
+carry the offset, so the budget keeps 0.504 mV for it. offset_opamp reads
+op amp 1's own follower at 0.365 mV sigma over 30 samples, and the budget
+keeps the larger figure. The sensitivities were not measured again after
+this change. Attempts 1 to 3 added area at the line ends and the divider
 only and reached 0.336 pitch at best; the servo takes the line ends from
 0.098 to 0.017 pitch without loading the line ends' own loop.
