@@ -160,7 +160,7 @@ taken over x = 1.50 to 13.50 with no trim.
      - met
    * - Reading error, width 1.00, 1 uA (pitch)
      - ≤ 0.15
-     - 0.060
+     - 0.056
      - met
    * - Reading error, width 2.00, 1 uA (pitch)
      - ≤ 0.15

@@ -47,7 +47,7 @@ the row names. doc/datasheet.rst gives them with their conditions.
 |---|---|---|---|
 | peak_error_030 (pitch) | ≤ 0.15 | 0.135 | met |
 | peak_error_050 (pitch) | ≤ 0.15 | 0.085 | met |
-| peak_error_100 (pitch) | ≤ 0.15 | 0.060 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.056 | met |
 | peak_error_200 (pitch) | ≤ 0.15 | 0.229 | pending, out of reach (algorithm alone 0.192); tool: signoff reads the locked out_of_reach entries as file paths |
 | peak_centre_200, own (pitch) | ≤ 0.15 | 0.095 | met |
 | shift (pitch) | ≤ 0.05 | 0.039 | met |
