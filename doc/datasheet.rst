@@ -136,9 +136,9 @@ run outside CI.
 
 The figures below come from `signoff run signoff/spot.toml` of 2026-12-23
 on the circuit of this datasheet (offset servo, divider of 300 um^2,
-k = 4/3, op amp 1 with its own output stage). The core is simulated from its extracted layout, capacitance
-only, and the other blocks from their schematics with junction areas and
-estimated wire loads. Each figure is the worst over the corners the row
+k = 4/3, op amp 1 with its own output stage). The core is simulated from
+its extracted layout, capacitance only, and the other blocks from their
+schematics with junction areas and estimated wire loads. Each figure is the worst over the corners the row
 names (typical, slow_cold and fast_hot unless stated). The reading error is
 taken over x = 1.50 to 13.50 with no trim.
 
