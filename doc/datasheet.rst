@@ -138,9 +138,10 @@ The figures below come from `signoff run signoff/spot.toml` of 2026-12-23
 on the circuit of this datasheet (offset servo, divider of 300 um^2,
 k = 4/3, op amp 1 with its own output stage). The core is simulated from
 its extracted layout, capacitance only, and the other blocks from their
-schematics with junction areas and estimated wire loads. Each figure is the worst over the corners the row
-names (typical, slow_cold and fast_hot unless stated). The reading error is
-taken over x = 1.50 to 13.50 with no trim.
+schematics with junction areas and estimated wire loads. Each figure is
+the worst over the corners the row names (typical, slow_cold and fast_hot
+unless stated). The reading error is taken over x = 1.50 to 13.50 with no
+trim.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +179,8 @@ taken over x = 1.50 to 13.50 with no trim.
      - ≤ 0.25
      - 0.178
      - met
-   * - Settling to 0.04 pitch, six 4-pitch steps, 0.5 uA, slow_cold (us)
+   * - Settling to 0.04 pitch, six 4-pitch steps within x = 1.50 to
+       13.50, 0.5 uA, slow_cold (us)
      - ≤ 5
      - 4.99
      - met
@@ -202,10 +204,30 @@ taken over x = 1.50 to 13.50 with no trim.
      - 0.97 to 1.03 (own row)
      - 1.003
      - met
-   * - Start-up from a 10 us supply ramp (us)
+   * - Start-up, from the start of a 10 us supply ramp from 0 V to a
+       reading within 0.15 pitch of the spot position (us)
      - ≤ 20
      - 17.7
-     - met
+     - met for that ramp only (below)
+
+The settling row is met for 4-pitch steps within x = 1.50 to 13.50. Steps
+that end nearer the ends of the array leave the smaller end current lower,
+and the divider input that carries it settles with a time constant of
+C n U_T / I_B, which grows as that current falls. The steps of the settling
+bench that end at x = 1.00 and 14.00 take 5.63 us. 4-pitch steps that end
+at x = 0.00 and 15.00 also fail the 5 us limit, by more than those ending
+at x = 1.00 and 14.00. No bench of the project steps to x = 0.00 or 15.00,
+so no figure is given for them.
+
+The start-up bench holds a spot of width 1.00 at 1 uA at x = 2.00 and
+ramps the supply from 0 V, an unpowered chip, to its corner's value in
+10 us. The time runs from the start of that ramp to the last moment the
+reading is outside 0.15 pitch of the spot position. The 17.7 us holds for
+that ramp alone. A slower ramp (1 ms) and a short supply dropout (20 us,
+then a 10 us ramp back) take longer and fail the 20 us start-up row. With
+the slow ramp the offset servo's hold releases before the supply is up.
+No bench of the project runs these two cases, so no figure is given for
+them.
 
 Every feedback loop is held to 45 degrees of phase margin over the current
 range it carries, taken from k. The least margins of the same run are:
@@ -493,7 +515,11 @@ open items below are listed in signoff/pending with their reasons.
        since the divider and op amp change; three attempts recorded in the
        design failure notes.
    * - Edge settling
-     - 5.63 us against 5 us (own row); three attempts recorded.
+     - 5.63 us against 5 us (own row) for the steps ending at x = 1.00
+       and 14.00; three attempts recorded. The settling row is met for
+       steps within x = 1.50 to 13.50. 4-pitch steps ending at x = 0.00
+       and 15.00 also fail 5 us, by more; no figure is given for them
+       (section 5).
    * - Model stretch
      - 0.096 pitch at slow_cold against the stretch goal of 0.05, which
        gates nothing.

@@ -569,8 +569,7 @@ which is not drawn.
 9 Later findings
 ================
 
-The unit-current loop of the landed circuit, broken at op amp 1's output,
-gave the finding below.
+The landed circuit and its documents gave the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -588,3 +587,9 @@ gave the finding below.
      - Op amp 1's own driver (64/2), Miller capacitor (36 x 36 um) and
        nulling resistor (1 x 40 um).
      - stability_reference
+   * - 52
+     - Documents left out that steps ending at x = 0.00 and 15.00, a 1 ms
+       ramp and a dropout fail, and start-up time's start and band.
+     - costs users
+     - Stated in the datasheet, README and pending list, without figures.
+     - none (documents)

@@ -52,8 +52,8 @@ the row names. doc/datasheet.rst gives them with their conditions.
 | peak_centre_200, own (pitch) | ≤ 0.15 | 0.095 | met |
 | shift (pitch) | ≤ 0.05 | 0.039 | met |
 | mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.178 | met |
-| settling (us) | ≤ 5 | 4.99 | met |
-| settling_edge, own (us) | ≤ 5 | 5.63 | pending, three attempts |
+| settling, steps within x = 1.50 to 13.50 (us) | ≤ 5 | 4.99 | met |
+| settling_edge, own, steps ending at x = 1.00 and 14.00 (us) | ≤ 5 | 5.63 | pending, three attempts; 4-pitch steps ending at x = 0.00 and 15.00 also fail, by more (no bench runs them, no figure) |
 | servo_excursion, own (pitch) | ≤ 0.01 | 0.0080 | met |
 | supply_current (uA) | ≤ 400 | 248.0 | met |
 | function_typical / function (pitch) | ≤ 0.15 | 0.031 / 0.056 | met |
@@ -61,7 +61,7 @@ the row names. doc/datasheet.rst gives them with their conditions.
 | stability conveyor / end / divider (deg) | ≥ 45 | 69.3 / 67.3 / 73.8 | met |
 | stability reference / output (deg) | ≥ 45 | 50.0 / 56.7 | met |
 | stability_servo, own (deg) | ≥ 45 | 83.4 | met |
-| startup (us) | ≤ 20 | 17.7 | met |
+| startup, from the start of a 10 us supply ramp from 0 V to a reading within 0.15 pitch of the spot (us) | ≤ 20 | 17.7 | met for that ramp; a 1 ms ramp or a 20 us dropout takes longer and fails (no bench runs them, no figure) |
 | model_agreement (pitch) | ≤ 0.03 | 0.039 (fast_hot; 0.018 typical) | pending, three attempts |
 | model_stretch (pitch, stretch) | ≤ 0.05 | 0.096 | printed |
 | model_mean_gain, own | 0.97 to 1.03 | 1.002 | met |
