@@ -3,6 +3,7 @@
 .include ../circuits/divider.spice
 .include ../circuits/opamp.spice
 .include ../circuits/scale.spice
+.include ../circuits/wake.spice
 
 .param vdd=1.8
 .param share=0.5
@@ -40,6 +41,7 @@ xamp1   mid      sum      tail     vbn      vdd      vss      spot_opamp cc=36 r
 xamp2   mid      inn2     vout     vbn      vdd      vss      spot_opamp
 xamp3   mid      inn3     out2     vbn      vdd      vss      spot_opamp
 xscale  vref     mid      fb       vout     fb2      out2     sum      tail     vss      spot_scale
+xwake   mid      sum      tail     vbn      vdd      vss      spot_wake
 
 cload   vout     vss      2p
 

@@ -3,6 +3,7 @@
 .include ../circuits/divider.spice
 .include ../circuits/opamp.spice
 .include ../circuits/scale.spice
+.include ../circuits/wake.spice
 
 .param vdd=1.8
 .param total=1u share=0.5
@@ -46,6 +47,8 @@ xamp1   mid      sum      drive    vbn      vdd      vss      spot_opamp cc=36 r
 xamp2   mid      fb       vout     vbn      vdd      vss      spot_opamp
 xamp3   mid      fb2      out2     vbn      vdd      vss      spot_opamp
 xscale  vref     mid      fb       vout     fb2      out2     sum      ci       vss      spot_scale
+* the power-up reset lies across the integrating capacitor, on its side
+xwake   mid      sum      ci       vbn      vdd      vss      spot_wake
 
 cload   vout     vss      2p
 

@@ -46,6 +46,9 @@ xamp2 mid fb   vout vbn vdd vss spot_opamp
 xamp3 mid fb2  out2 vbn vdd vss spot_opamp
 xscale vref mid fb vout fb2 out2 sum tail vss spot_scale
 
+* -------------------------------------------- integrator power-up reset ----
+xwake mid sum tail vbn vdd vss spot_wake
+
 * ------------------------------------------------------ wire loads ----
 * 0.1 fF per um of route, lengths from the floor plan estimate
 cw_mean  mean  vss 40f

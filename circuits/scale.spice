@@ -1,23 +1,25 @@
 * ---------------------------------------------------------------------------
 * scale.spice  matched resistor network for the reference and outputs
 * ---------------------------------------------------------------------------
-* Eight equal resistors R = 400 kOhm, each four series res_high_po units
+* Six equal resistors R = 400 kOhm, each four series res_high_po units
 * (w = 1.41 um, l = 433 um, 100 kOhm at 27 C). Units of one resistor are
 * separate instances, so each resistor draws its own mismatch. Two more
-* units form R/2 in series with op amp 1's input.
+* units form R/2 in series with op amp 1's input. The two resistors of mid
+* are R/4 each, four units of four times the width, so that mid recovers
+* quickly after power-up (below); they match each other alone.
 .subckt spot_scale vref mid fb out fb2 out2 sum tail vss
 
-* vref to mid
-xvref_mid_1  vref         vref_mid_a   vss sky130_fd_pr__res_high_po w=1.41 l=433
-xvref_mid_2  vref_mid_a   vref_mid_b   vss sky130_fd_pr__res_high_po w=1.41 l=433
-xvref_mid_3  vref_mid_b   vref_mid_c   vss sky130_fd_pr__res_high_po w=1.41 l=433
-xvref_mid_4  vref_mid_c   mid          vss sky130_fd_pr__res_high_po w=1.41 l=433
+* vref to mid, R/4
+xvref_mid_1  vref         vref_mid_a   vss sky130_fd_pr__res_high_po w=5.73 l=433
+xvref_mid_2  vref_mid_a   vref_mid_b   vss sky130_fd_pr__res_high_po w=5.73 l=433
+xvref_mid_3  vref_mid_b   vref_mid_c   vss sky130_fd_pr__res_high_po w=5.73 l=433
+xvref_mid_4  vref_mid_c   mid          vss sky130_fd_pr__res_high_po w=5.73 l=433
 
-* mid to vss
-xmid_vss_1   mid          mid_vss_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xmid_vss_2   mid_vss_a    mid_vss_b    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xmid_vss_3   mid_vss_b    mid_vss_c    vss sky130_fd_pr__res_high_po w=1.41 l=433
-xmid_vss_4   mid_vss_c    vss          vss sky130_fd_pr__res_high_po w=1.41 l=433
+* mid to vss, R/4
+xmid_vss_1   mid          mid_vss_a    vss sky130_fd_pr__res_high_po w=5.73 l=433
+xmid_vss_2   mid_vss_a    mid_vss_b    vss sky130_fd_pr__res_high_po w=5.73 l=433
+xmid_vss_3   mid_vss_b    mid_vss_c    vss sky130_fd_pr__res_high_po w=5.73 l=433
+xmid_vss_4   mid_vss_c    vss          vss sky130_fd_pr__res_high_po w=5.73 l=433
 
 * vref to fb
 xvref_fb_1   vref         vref_fb_a    vss sky130_fd_pr__res_high_po w=1.41 l=433
@@ -75,13 +77,16 @@ xcf2  out2  fb2  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * which crosses over near 4.5 MHz and rests on op amp 1's own compensation.
 xci  tail  sum  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* mid bypass, 10 pF
+* mid bypass, 20 pF, and mid's divider at 50 kohm
 * The three op amps' 1024 um^2 input pairs couple their common sources
-* into mid, which all three share, and mid recovers through 200 kohm.
-* Without it settling on slow_cold took 5.25 us with Ci at 25 pF, which
-* the unit-current loop then needed for 45 deg at ss with RC low. 20 pF
-* settled in 4.91 us but took start-up on slow_cold to 20.4 us, because
-* mid charges through the same 200 kohm.
-xcmid mid  vss  sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* into mid, which all three share. Without a bypass settling on slow_cold
+* took 5.25 us with Ci at 25 pF. The pairs' gate-to-well capacitance also
+* lifts mid with the supply ramp, to 0.69 V on slow_cold with 10 pF on
+* 200 kohm, and mid then settled with a time constant near 3.6 us: at
+* 20 us it was still 11 mV high and the reading at x = 12.00 0.94 pitch
+* low. On 50 kohm with 20 pF mid peaks at 0.56 V and is within 1 mV by
+* 14.4 us, and settling reads 4.95 us (10 pF on 100 kohm read 5.05 us).
+* The divider draws 5 uA from V_REF.
+xcmid mid  vss  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends

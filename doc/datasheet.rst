@@ -30,6 +30,8 @@ end currents I_A and I_B. A slow offset servo compares the two line ends
 through 1 Mohm filters and corrects end A's amplifier by a bounded current
 into its first stage, so that the ends' mismatch does not reach the
 reading. The divider and three op amps give V_OUT = V_REF·I_B/(I_A + I_B).
+A power-up reset (spot_wake) shorts op amp 1's integrator until the op
+amps have the headroom to close the unit-current loop.
 
 ::
 
@@ -114,12 +116,14 @@ circuit before the offset servo, the 300 um^2 divider and k = 4/3, and
 start-up and the loops of the servo, the unit current and the outputs
 were run at the six crossings (`signoff sim signoff/crossings/spot.toml`
 with startup, loop_servo, loop_reference and loop_output, schematic with
-the core extracted). Start-up took 13.7 to 18.4 us. The servo kept 80.6
-to 86.6 deg, with time constants of 48.7 us (ff, 1.98 V, -40 C) to
-131 us (ss, 1.62 V, 105 C). The unit-current loop kept 51.0 deg or more
-broken with op amp 1's integrator beyond the break and 47.1 deg or more
-for the outer loop alone (ss, 1.62 V, -40 C, passives low), and the
-output amplifiers kept 55.8 deg (ff, 1.62 V, 105 C).
+the core extracted). Start-up, with the spot at the bench's five
+positions, took 14.1 to 18.6 us, the slowest at ff, 1.98 V, 105 C with
+passives high (x = 13.50). The servo kept 80.6 to 86.6 deg, with time
+constants of 48.7 us (ff, 1.98 V, -40 C) to 131 us (ss, 1.62 V, 105 C).
+The unit-current loop kept 50.1 deg or more broken with op amp 1's
+integrator beyond the break and 46.4 deg or more for the outer loop alone
+(ss, 1.62 V, -40 C, passives low), and the output amplifiers kept
+55.9 deg (ff, 1.62 V, 105 C).
 
 The line's headroom is least on slow_cold at 10 uA, where no row reaches.
 With a 10 uA spot of width 2.00 the taps reach 1.08 to 1.49 V, and the
@@ -134,9 +138,10 @@ run outside CI.
 5 Electrical characteristics
 ============================
 
-The figures below come from `signoff run signoff/spot.toml` of 2026-12-23
+The figures below come from `signoff run signoff/spot.toml` of 2026-12-24
 on the circuit of this datasheet (offset servo, divider of 300 um^2,
-k = 4/3, op amp 1 with its own output stage). The core is simulated from
+k = 4/3, op amp 1 with its own output stage, mid's divider of 50 kohm
+and the integrator reset). The core is simulated from
 its extracted layout, capacitance only, and the other blocks from their
 schematics with junction areas and estimated wire loads. Each figure is
 the worst over the corners the row names (typical, slow_cold and fast_hot
@@ -161,7 +166,7 @@ trim.
      - met
    * - Reading error, width 1.00, 1 uA (pitch)
      - ≤ 0.15
-     - 0.056
+     - 0.055
      - met
    * - Reading error, width 2.00, 1 uA (pitch)
      - ≤ 0.15
@@ -182,7 +187,7 @@ trim.
    * - Settling to 0.04 pitch, six 4-pitch steps within x = 1.50 to
        13.50, 0.5 uA, slow_cold (us)
      - ≤ 5
-     - 4.99
+     - 4.95
      - met
    * - Settling, steps ending at x = 1.00 and 14.00, slow_cold (us)
      - ≤ 5 (own row)
@@ -194,20 +199,21 @@ trim.
      - met
    * - Supply current, 10 uA, width 1.00, typical (uA)
      - ≤ 400
-     - 248.0
+     - 249.3
      - met
    * - Reading error in a transient, 1 uA, five positions (pitch)
      - ≤ 0.15
-     - 0.056
+     - 0.057
      - met
    * - Mean-subtraction gain of the core (extracted)
      - 0.97 to 1.03 (own row)
      - 1.003
      - met
    * - Start-up, from the start of a 10 us supply ramp from 0 V to a
-       reading within 0.15 pitch of the spot position (us)
+       reading within 0.15 pitch of the spot position, x = 1.50 to
+       13.50 (us)
      - ≤ 20
-     - 17.7
+     - 17.5
      - met for that ramp only (below)
 
 The settling row is met for 4-pitch steps within x = 1.50 to 13.50. Steps
@@ -219,26 +225,36 @@ at x = 0.00 and 15.00 also fail the 5 us limit, by more than those ending
 at x = 1.00 and 14.00. No bench of the project steps to x = 0.00 or 15.00,
 so no figure is given for them.
 
-The start-up bench holds a spot of width 1.00 at 1 uA at x = 2.00 and
-ramps the supply from 0 V, an unpowered chip, to its corner's value in
-10 us. The time runs from the start of that ramp to the last moment the
-reading is outside 0.15 pitch of the spot position. The 17.7 us holds for
-that ramp alone. A slower ramp (1 ms) and a short supply dropout (20 us,
-then a 10 us ramp back) take longer and fail the 20 us start-up row. With
-the slow ramp the offset servo's hold releases before the supply is up.
-No bench of the project runs these two cases, so no figure is given for
-them.
+The start-up bench ramps the supply from 0 V, an unpowered chip, to its
+corner's value in 10 us, with a spot of width 1.00 at 1 uA at x = 1.50,
+2.00, 7.30, 12.00 and 13.50 in turn. The time runs from the start of the
+ramp to the last moment the reading is outside 0.15 pitch of the spot
+position, and the figure is the slowest of the five: 17.5 us on slow_cold
+(x = 13.50), 15.2 us at typical and 14.7 us on fast_hot. While the supply
+is below about 1.5 V the op amps' PMOS pairs, with their inputs near
+0.5 V, lack headroom. Their gates lift mid with the supply, and mid's
+divider of 50 kohm with 20 pF brings it back within 1 mV by 14.4 us on
+slow_cold. spot_wake shorts op amp 1's integrator until a replica of an
+op amp input stage on mid conducts (at 1.52 V on slow_cold, 1.35 V at
+typical and 1.19 V on fast_hot), so that the open unit-current loop does
+not charge it the wrong way. These times hold for that ramp alone. A
+slower ramp (1 ms) and a short supply dropout (20 us, then a 10 us ramp
+back) failed the 20 us start-up row on the circuit before mid's divider
+and spot_wake took their present form; with the slow ramp the offset
+servo's hold releases before the supply is up. No bench of the project
+runs these two cases, and they were not run on this circuit, so no figure
+is given for them.
 
 Every feedback loop is held to 45 degrees of phase margin over the current
 range it carries, taken from k. The least margins of the same run are:
 pixel conveyor 69.3 deg, line end 67.3 deg, divider input 73.8 deg,
-unit-current loop 50.0 deg, output amplifiers 56.7 deg and the offset
-servo 83.4 deg (time constant 75 to 82 us at the three corners). The
+unit-current loop 49.6 deg, output amplifiers 57.1 deg and the offset
+servo 83.4 deg (time constant 78 to 82 us at the three corners). The
 unit-current loop is broken at op amp 1's output twice, once with the
 20 pF integrator and the divider's tail gate beyond the break, which
-takes in op amp 1's local loop through the integrator (52.7 deg, crossing
+takes in op amp 1's local loop through the integrator (51.9 deg, crossing
 near 4.5 MHz), and once with the integrator on the op amp side, which
-leaves the outer loop alone (50.0 deg, near 0.2 MHz). The figure is the
+leaves the outer loop alone (49.6 deg, near 0.2 MHz). The figure is the
 lesser of the two.
 
 With the worst of the 30 mismatch samples the offset servo settles over
@@ -511,7 +527,7 @@ open items below are listed in signoff/pending with their reasons.
        paths and reports an error, so the row is listed with a tool
        reason.
    * - Model agreement
-     - 0.039 pitch on fast_hot (0.018 typical, 0.022 slow_cold), missed
+     - 0.039 pitch on fast_hot (0.018 typical, 0.026 slow_cold), missed
        since the divider and op amp change; three attempts recorded in the
        design failure notes.
    * - Edge settling

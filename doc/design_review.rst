@@ -593,3 +593,10 @@ The landed circuit and its documents gave the findings below.
      - costs users
      - Stated in the datasheet, README and pending list, without figures.
      - none (documents)
+   * - 53
+     - Start-up was run at x = 2.00 alone; at 7.30 to 13.50 it took up
+       to 26.3 us on slow_cold.
+     - blocks startup
+     - Mid's divider at 50 kohm with 20 pF; spot_wake resets op amp 1's
+       integrator.
+     - startup, five positions

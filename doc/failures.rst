@@ -626,3 +626,26 @@ stated.
      - The peak bench runs the pseudo-transient for 600 us, and the same
        case reads within 0.0014 pitch of the former circuit over
        x = 1.50 to 4.50 (0.0555 pitch worst).
+   * - start-up away from x = 2.00
+     - The start-up bench held its spot at x = 2.00 alone, where the
+       reading came within 0.15 pitch in 17.7 us on slow_cold. Run at
+       x = 1.50, 2.00, 7.30, 12.00 and 13.50, it took 17.8, 17.7, 24.1,
+       25.9 and 26.3 us on slow_cold, and up to 23.8 us at typical and
+       21.7 us on fast_hot. The op amps' pair gates lifted mid with the
+       supply ramp to 0.69 V, and mid came back through 200 kohm with
+       10 pF over a time constant near 3.6 us. With mid held by an ideal
+       source x = 13.50 still took 20.0 us: while the op amps lack
+       headroom the unit-current loop is open, and the current that
+       R/2 + R/2 feeds into sum charged op amp 1's integrator to
+       tail - sum = -0.16 V against +0.09 V settled. Op amp 1 then slewed
+       it back at about 60 mV/us with both outputs at the bottom, and the
+       reading overshot. Mid's divider at 100 kohm with 10 pF read 19.7
+       and 19.8 us at x = 12.00 and 13.50 and settling 5.05 us; at
+       50 kohm with 10, 15 and 20 pF, 20.6 to 20.9, 20.4 to 20.8 and 18.9
+       to 20.5 us (slow_cold).
+     - Mid's divider at 50 kohm with 20 pF (settling 4.95 us), and
+       spot_wake, which shorts the integrator through a 100/0.35
+       low-threshold pfet until a replica of an op amp input stage on mid
+       conducts. The bench runs all five positions: 17.5 us on slow_cold,
+       15.2 us at typical and 14.7 us on fast_hot. A 4/0.5 switch let the
+       integrator reach -0.16 V as before.

@@ -273,3 +273,10 @@ keeps the larger figure. The sensitivities were not measured again after
 this change. Attempts 1 to 3 added area at the line ends and the divider
 only and reached 0.336 pitch at best; the servo takes the line ends from
 0.098 to 0.017 pitch without loading the line ends' own loop.
+
+For start-up, mid's divider was then made two R/4 resistors of four
+5.73 x 433 um units each, four times the area of the former units, with
+20 pF on mid, and the integrator reset spot_wake was added. The two
+resistors of mid, like the other resistors of the scale network, are not
+a row of the budget above, and the sensitivity of a mid offset was not
+measured. The sign-off run with them (2026-12-24) reads 0.178 pitch.

@@ -31,6 +31,7 @@ xamp1   mid      sum      tail     vbn      vdd      vss      spot_opamp cc=36 r
 xamp2   mid      fb       vout     vbn      vdd      vss      spot_opamp
 xamp3   mid      fb2      out2     vbn      vdd      vss      spot_opamp
 xscale  vref     mid      fb       vout     fb2      out2     sum      tail     vss      spot_scale
+xwake   mid      sum      tail     vbn      vdd      vss      spot_wake
 
 * output load
 cload   vout     vss      2p

@@ -37,7 +37,7 @@ branch.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/spot.toml` on 2026-12-23
+The figures below come from `signoff run signoff/spot.toml` on 2026-12-24
 on this circuit: the core (subtractor, rectifiers and line) simulated from
 its extracted layout, the other blocks from their schematics with junction
 areas and estimated wire loads. Each figure is the worst over the corners
@@ -47,21 +47,21 @@ the row names. doc/datasheet.rst gives them with their conditions.
 |---|---|---|---|
 | peak_error_030 (pitch) | ≤ 0.15 | 0.135 | met |
 | peak_error_050 (pitch) | ≤ 0.15 | 0.085 | met |
-| peak_error_100 (pitch) | ≤ 0.15 | 0.056 | met |
+| peak_error_100 (pitch) | ≤ 0.15 | 0.055 | met |
 | peak_error_200 (pitch) | ≤ 0.15 | 0.229 | pending, out of reach (algorithm alone 0.192); tool: signoff reads the locked out_of_reach entries as file paths |
 | peak_centre_200, own (pitch) | ≤ 0.15 | 0.095 | met |
 | shift (pitch) | ≤ 0.05 | 0.039 | met |
 | mismatch, mean + 3 sigma of 30 (pitch) | ≤ 0.25 | 0.178 | met |
-| settling, steps within x = 1.50 to 13.50 (us) | ≤ 5 | 4.99 | met |
+| settling, steps within x = 1.50 to 13.50 (us) | ≤ 5 | 4.95 | met |
 | settling_edge, own, steps ending at x = 1.00 and 14.00 (us) | ≤ 5 | 5.63 | pending, three attempts; 4-pitch steps ending at x = 0.00 and 15.00 also fail, by more (no bench runs them, no figure) |
 | servo_excursion, own (pitch) | ≤ 0.01 | 0.0080 | met |
-| supply_current (uA) | ≤ 400 | 248.0 | met |
-| function_typical / function (pitch) | ≤ 0.15 | 0.031 / 0.056 | met |
+| supply_current (uA) | ≤ 400 | 249.3 | met |
+| function_typical / function (pitch) | ≤ 0.15 | 0.031 / 0.057 | met |
 | mean_gain, core alone | 0.97 to 1.03 | 1.003 | met |
 | stability conveyor / end / divider (deg) | ≥ 45 | 69.3 / 67.3 / 73.8 | met |
-| stability reference / output (deg) | ≥ 45 | 50.0 / 56.7 | met |
+| stability reference / output (deg) | ≥ 45 | 49.6 / 57.1 | met |
 | stability_servo, own (deg) | ≥ 45 | 83.4 | met |
-| startup, from the start of a 10 us supply ramp from 0 V to a reading within 0.15 pitch of the spot (us) | ≤ 20 | 17.7 | met for that ramp; a 1 ms ramp or a 20 us dropout takes longer and fails (no bench runs them, no figure) |
+| startup, from the start of a 10 us supply ramp from 0 V to a reading within 0.15 pitch of the spot, x = 1.50 to 13.50 (us) | ≤ 20 | 17.5 | met for that ramp; a 1 ms ramp or a 20 us dropout failed on the circuit before the integrator reset and were not run on this one (no bench runs them, no figure) |
 | model_agreement (pitch) | ≤ 0.03 | 0.039 (fast_hot; 0.018 typical) | pending, three attempts |
 | model_stretch (pitch, stretch) | ≤ 0.05 | 0.096 | printed |
 | model_mean_gain, own | 0.97 to 1.03 | 1.002 | met |
@@ -91,7 +91,8 @@ extraction in every sign-off run; spot_front holds wiring only.
 | spot_servo | Line-end offset servo: 1 Mohm filters from both line ends into a 100/20 NMOS pair (2000 um^2 a device) with low-threshold cascodes, a 17.5 pF integrator of about 80 us, and an output pair whose 83 nA tail bounds the correction current into end A's first stage; a self-timed hold (window detectors on both ends, a slow hold node, precharge buffer and switches) keeps it at zero correction until about 10 us after both ends regulate |
 | spot_divider | nfet_01v8 translinear divider, each loop device two 600/0.25 units (300 um^2), cascoded diode inputs, each pair in its own p-well with a low-threshold clamp on the input well, floor of 10 kohm at 18 uA plus the input sum |
 | spot_opamp | Two-stage Miller amplifier with a pfet_01v8 input pair of four 512/0.5 units a side (1024 um^2), 32/4 loads and 0.35 pF from output to inverting input, three instances; op amp 1, which follows its integrator above 1 MHz, takes a 64/2 driver and a 36 x 36 um Miller capacitor in place of 128/4 and 28 x 28 um |
-| spot_scale | Eight matched 400 kohm res_high_po resistors, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor, 10 pF on mid |
+| spot_scale | Six matched 400 kohm res_high_po resistors, mid's divider of two matched 100 kohm resistors with 20 pF, lead capacitors on the output loops, op amp 1's 20 pF integrator and its R/2 input resistor |
+| spot_wake | Power-up reset of op amp 1's integrator: a 100/0.35 low-threshold pfet across it, on until a replica of an op amp input stage on mid conducts |
 | spot_bias | Mirrors of I_BIAS into vbn and vbp, and V_END from an nfet diode and 225 kohm at 2 uA |
 
 The first cut departs from the plan in several places, each recorded with
