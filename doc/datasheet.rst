@@ -231,8 +231,8 @@ corner's value in 10 us, with a spot of width 1.00 at 1 uA at x = 1.50,
 ramp to the last moment the reading is outside 0.15 pitch of the spot
 position, and the figure is the slowest of the five: 17.5 us on slow_cold
 (x = 13.50), 15.2 us at typical and 14.7 us on fast_hot. While the supply
-is below about 1.5 V the op amps' PMOS pairs, with their inputs near
-0.5 V, lack headroom. Their gates lift mid with the supply, and mid's
+is below about 1.5 V on slow_cold the op amps' PMOS pairs, with their
+inputs near 0.5 V, lack headroom. Their gates lift mid with the supply, and mid's
 divider of 50 kohm with 20 pF brings it back within 1 mV by 14.4 us on
 slow_cold. spot_wake shorts op amp 1's integrator until a replica of an
 op amp input stage on mid conducts (at 1.52 V on slow_cold, 1.35 V at
