@@ -226,24 +226,33 @@ at x = 1.00 and 14.00. No bench of the project steps to x = 0.00 or 15.00,
 so no figure is given for them.
 
 The start-up bench ramps the supply from 0 V, an unpowered chip, to its
-corner's value in 10 us, with a spot of width 1.00 at 1 uA at x = 1.50,
-2.00, 7.30, 12.00 and 13.50 in turn. The time runs from the start of the
-ramp to the last moment the reading is outside 0.15 pitch of the spot
-position, and the figure is the slowest of the five: 17.5 us on slow_cold
-(x = 13.50), 15.2 us at typical and 14.7 us on fast_hot. While the supply
-is below about 1.5 V on slow_cold the op amps' PMOS pairs, with their
-inputs near 0.5 V, lack headroom. Their gates lift mid with the supply, and mid's
-divider of 50 kohm with 20 pF brings it back within 1 mV by 14.4 us on
-slow_cold. spot_wake shorts op amp 1's integrator until a replica of an
-op amp input stage on mid conducts (at 1.52 V on slow_cold, 1.35 V at
-typical and 1.19 V on fast_hot), so that the open unit-current loop does
-not charge it the wrong way. These times hold for that ramp alone. A
-slower ramp (1 ms) and a short supply dropout (20 us, then a 10 us ramp
-back) failed the 20 us start-up row on the circuit before mid's divider
-and spot_wake took their present form; with the slow ramp the offset
-servo's hold releases before the supply is up. No bench of the project
-runs these two cases, and they were not run on this circuit, so no figure
-is given for them.
+corner's value in 10 us, with a spot of width 1.00 at 1 uA at x = 1.50, 2.00,
+7.30, 12.00 and 13.50 in turn. V_REF (1.0 V through 1 kohm) and I_BIAS (5 uA
+with 10 Mohm) are applied at the start of the ramp, with every node at zero.
+The time runs from the start of the ramp to the last moment the reading is
+outside 0.15 pitch of the spot position, and the figure is the slowest of the
+five: 17.5 us on slow_cold (x = 13.50), 15.2 us at typical and 14.7 us on
+fast_hot. With V_REF and I_BIAS present before the ramp instead, as from a
+reference that stays powered, the same five positions take up to 18.7 us on
+slow_cold (x = 13.50), 15.3 us at typical and 14.5 us on fast_hot from the
+start of the ramp. These come from a copy of the start-up bench that holds the
+supply at 0 V for 10 us from its operating point before the same ramp, run
+outside CI on 2026-12-24 with the core extracted and the rest schematic.
+
+While the supply is below about 1.5 V on slow_cold the op amps' PMOS pairs,
+with their inputs near 0.5 V, lack headroom. Their gates lift mid with the
+supply, and mid's divider of 50 kohm with 20 pF brings it back within 1 mV by
+14.4 us on slow_cold. spot_wake shorts op amp 1's integrator until a replica
+of an op amp input stage on mid conducts (at 1.52 V on slow_cold, 1.35 V at
+typical and 1.19 V on fast_hot), so that the open unit-current loop does not
+charge it the wrong way.
+
+These times hold for a 10 us ramp alone. A slower ramp (1 ms) and a short
+supply dropout (20 us, then a 10 us ramp back) failed the 20 us start-up row
+on the circuit before mid's divider and spot_wake took their present form;
+with the slow ramp the offset servo's hold releases before the supply is up.
+No bench of the project runs these two cases, and they were not run on this
+circuit, so no figure is given for them.
 
 Every feedback loop is held to 45 degrees of phase margin over the current
 range it carries, taken from k. The least margins of the same run are:

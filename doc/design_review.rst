@@ -600,3 +600,9 @@ The landed circuit and its documents gave the findings below.
      - Mid's divider at 50 kohm with 20 pF; spot_wake resets op amp 1's
        integrator.
      - startup, five positions
+   * - 54
+     - Documents left out that V_REF and I_BIAS arrive with the supply
+       ramp; present before it, start-up takes longer.
+     - costs users
+     - Datasheet and README state both cases, with figures.
+     - none (documents; a bench copy run outside CI)

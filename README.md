@@ -61,7 +61,7 @@ the row names. doc/datasheet.rst gives them with their conditions.
 | stability conveyor / end / divider (deg) | ≥ 45 | 69.3 / 67.3 / 73.8 | met |
 | stability reference / output (deg) | ≥ 45 | 49.6 / 57.1 | met |
 | stability_servo, own (deg) | ≥ 45 | 83.4 | met |
-| startup, from the start of a 10 us supply ramp from 0 V to a reading within 0.15 pitch of the spot, x = 1.50 to 13.50 (us) | ≤ 20 | 17.5 | met for that ramp; a 1 ms ramp or a 20 us dropout failed on the circuit before the integrator reset and were not run on this one (no bench runs them, no figure) |
+| startup, from the start of a 10 us supply ramp from 0 V to a reading within 0.15 pitch of the spot, x = 1.50 to 13.50 (us) | ≤ 20 | 17.5 | met for that ramp, with V_REF and I_BIAS applied at its start (18.7 with them present before it, from a copy of the bench run outside CI); a 1 ms ramp or a 20 us dropout failed on the circuit before the integrator reset and were not run on this one (no bench runs them, no figure) |
 | model_agreement (pitch) | ≤ 0.03 | 0.039 (fast_hot; 0.018 typical) | pending, three attempts |
 | model_stretch (pitch, stretch) | ≤ 0.05 | 0.096 | printed |
 | model_mean_gain, own | 0.97 to 1.03 | 1.002 | met |
